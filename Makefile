@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := tia vdba cap_array bias dac
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists test pytest signoff channel pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, and CI runs with an empty HOME
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1 \
+	  || { cat build/netlist/$*.log; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the channel bench at typical, printing its figures
+channel: netlists
+	signoff sim signoff/tolvane.toml channel --corner tt
+
+signoff: netlists
+	signoff run signoff/tolvane.toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# the tests of the README: Python tests, then the whole sign-off, then what stands open
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/tolvane.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+tolvane offset: out - vref, dark photodiode, untrimmed
+.include spice/filter_core.spice
+.include spice/channel.spice
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vrefs vrefs 0 1.2
+rref vrefs vref 100
+ipd iin 0 dc 0
+cpd iin 0 2p
+dpd 0 iin photodiode
+.model photodiode d(is=1e-15 cjo=0)
+cadc out 0 2p
+rt0 vdd t0 1k
+rt1 vdd t1 1k
+rt2 vdd t2 1k
+rt3 0 t3 1k
+xdut vdd 0 iin vref out t0 t1 t2 t3 channel
+irep 0 rrep 10u
+xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
+
+.control
+op
+let ib = 1e6 * (v(xdut.xbias.rb_p) - v(xdut.xbias.rb_m)) / (v(rrep) / 10u)
+let vos = 1e3 * (v(out) - v(vref))
+echo "ib_ua = $&ib"
+if ib > 4 and ib < 20
+  echo "vos_mv = $&vos"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Tolvane design and measurement tools."""

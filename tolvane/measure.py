@@ -1,0 +1,115 @@
+"""Figures of the channel from simulated responses."""
+
+import math
+
+import numpy
+
+from .filter import butterworth
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _check_axis(x, name):
+    x = numpy.real(numpy.asarray(x, dtype=complex if numpy.iscomplexobj(x) else float))
+    if len(x) < 2:
+        raise MeasureError(f"{name}: fewer than two points")
+    if numpy.any(numpy.diff(x) <= 0):
+        raise MeasureError(f"{name}: not strictly increasing")
+    return x
+
+
+def gain_db(h):
+    return 20 * numpy.log10(numpy.abs(h))
+
+
+def dc_gain_db(freqs, h):
+    return float(gain_db(h)[0])
+
+
+def cutoff_hz(freqs, h, drop_db=3.0103):
+    """First frequency (Hz) where the gain falls drop_db under its value at the lowest frequency;
+    log-frequency interpolation between points."""
+    f = _check_axis(freqs, "frequency")
+    g = gain_db(h)
+    level = g[0] - drop_db
+    below = numpy.nonzero(g < level)[0]
+    if not len(below):
+        raise MeasureError("the response never falls 3 dB in the swept range")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("the response starts below its own reference")
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    y0, y1 = g[k - 1], g[k]
+    return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def gain_at_db(freqs, h, at_hz):
+    """Gain (dB) at a frequency relative to the lowest-frequency gain, log interpolated."""
+    f = _check_axis(freqs, "frequency")
+    if not f[0] <= at_hz <= f[-1]:
+        raise MeasureError(f"{at_hz:g} Hz is outside the swept {f[0]:g} .. {f[-1]:g} Hz")
+    g = gain_db(h)
+    return float(numpy.interp(math.log(at_hz), numpy.log(f), g) - g[0])
+
+
+def attenuation_db(freqs, h, at_hz):
+    return -gain_at_db(freqs, h, at_hz)
+
+
+def butterworth_db(at_hz, fc_hz, order=3):
+    coeffs = butterworth(order)
+    value = numpy.polyval(coeffs[::-1], 1j * at_hz / fc_hz)
+    return float(-20 * math.log10(abs(value)))
+
+
+def gain_error_db(freqs, h, at_hz, fc_hz=2.0e6, order=3):
+    """Gain at at_hz relative to DC, minus the ideal Butterworth's at the nominal cutoff."""
+    return gain_at_db(freqs, h, at_hz) - butterworth_db(at_hz, fc_hz, order)
+
+
+def thd_dbc(time, signal, f0_hz, periods, harmonics=9, samples_per_period=256):
+    """THD of the last whole periods of a transient, resampled on a uniform grid."""
+    t = _check_axis(time, "time")
+    y = numpy.asarray(signal, dtype=float)
+    if len(y) != len(t):
+        raise MeasureError("time and signal differ in length")
+    span = periods / f0_hz
+    if t[-1] - t[0] < span * (1 - 1e-9):
+        raise MeasureError(f"the record is {t[-1] - t[0]:g} s, {periods} periods need {span:g} s")
+    n = periods * samples_per_period
+    grid = t[-1] - span + numpy.arange(n) * span / n
+    uniform = numpy.interp(grid, t, y)
+    spectrum = numpy.abs(numpy.fft.rfft(uniform - uniform.mean()))
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    rest = [spectrum[k * periods] for k in range(2, harmonics + 1) if k * periods < len(spectrum)]
+    return float(10 * math.log10(sum(a * a for a in rest) / fundamental ** 2))
+
+
+def integrated_noise(freqs, density, f_low, f_high):
+    """RMS of a noise density (V/rtHz) integrated from f_low to f_high (trapezoids in V^2)."""
+    f = _check_axis(freqs, "frequency")
+    if f_low < f[0] * (1 - 1e-9) or f_high > f[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {f_low:g} .. {f_high:g} Hz is outside {f[0]:g} .. {f[-1]:g} Hz")
+    power = numpy.abs(numpy.asarray(density)) ** 2
+    inside = (f >= f_low) & (f <= f_high)
+    fx = numpy.concatenate(([f_low], f[inside], [f_high]))
+    px = numpy.interp(fx, f, power)
+    return float(math.sqrt(numpy.trapezoid(px, fx) if hasattr(numpy, "trapezoid") else numpy.trapz(px, fx)))
+
+
+def farthest(values, target):
+    """The value farthest from target (the first of equals)."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values")
+    return max(values, key=lambda v: abs(v - target))
+
+
+def incremental_slopes(x, y):
+    x = _check_axis(x, "sweep")
+    y = numpy.asarray(y, dtype=float)
+    return numpy.diff(y) / numpy.diff(x)

@@ -1,0 +1,106 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -60 0 0 {name=p2 lab=vss}
+C {iopin.sym} -300 -20 0 0 {name=p3 lab=iin}
+C {ipin.sym} -300 20 0 0 {name=p4 lab=vref}
+C {opin.sym} -300 60 0 0 {name=p5 lab=out}
+C {ipin.sym} -300 100 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -300 140 0 0 {name=p7 lab=fb}
+T {fb: the pair's inverting gate, joined to iin by the level above; kept apart so the loop can be broken in a bench} -280 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=Mb w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l_Mb_d sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 600 0 0 {name=l_Mb_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 630 0 1 {name=l_Mb_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l_Mb_b sig_type=std_logic lab=vss}
+T {W/L 20/2 diode: 10 uA, VGS 0.72 V} 60 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=Mt w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 570 0 1 {name=l_Mt_d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 600 0 0 {name=l_Mt_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 320 630 0 1 {name=l_Mt_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 600 0 1 {name=l_Mt_b sig_type=std_logic lab=vss}
+T {tail 1:1, 10 uA; Vdsat ~0.1 V} 360 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=Mbc w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l_Mbc_d sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 580 600 0 0 {name=l_Mbc_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 630 0 1 {name=l_Mbc_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l_Mbc_b sig_type=std_logic lab=vss}
+T {1:4, 2.5 uA for vcp} 660 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 350 0 0 {name=M1 w=50u l=2.8u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 320 0 1 {name=l_M1_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 180 350 0 0 {name=l_M1_g sig_type=std_logic lab=fb}
+C {lab_pin.sym} 220 380 0 1 {name=l_M1_s sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 350 0 1 {name=l_M1_b sig_type=std_logic lab=vss}
+T {140 um2: offset 3 sigma < 3 mV; gm/Id ~20} 260 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 350 0 0 {name=M2 w=50u l=2.8u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 320 0 1 {name=l_M2_d sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 350 0 0 {name=l_M2_g sig_type=std_logic lab=vref}
+C {lab_pin.sym} 420 380 0 1 {name=l_M2_s sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 350 0 1 {name=l_M2_b sig_type=std_logic lab=vss}
+T {pair to M1, tail >= 0.37 V at ss} 460 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=M3c w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 180 0 1 {name=l_M3c_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 180 150 0 0 {name=l_M3c_g sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 220 120 0 1 {name=l_M3c_s sig_type=std_logic lab=c1}
+C {lab_pin.sym} 220 150 0 1 {name=l_M3c_b sig_type=std_logic lab=vdd}
+T {cascode: low-Z node c2 for Cc} 260 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=M4c w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 180 0 1 {name=l_M4c_d sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 150 0 0 {name=l_M4c_g sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 420 120 0 1 {name=l_M4c_s sig_type=std_logic lab=c2}
+C {lab_pin.sym} 420 150 0 1 {name=l_M4c_b sig_type=std_logic lab=vdd}
+T {wide: gm 1/Cc path, damps local loop} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -20 0 1 {name=l_M3_d sig_type=std_logic lab=c1}
+C {lab_pin.sym} 180 -50 0 0 {name=l_M3_g sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 -80 0 1 {name=l_M3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -50 0 1 {name=l_M3_b sig_type=std_logic lab=vdd}
+T {mirror 10/2: VSD 0.23 V} 260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -20 0 1 {name=l_M4_d sig_type=std_logic lab=c2}
+C {lab_pin.sym} 380 -50 0 0 {name=l_M4_g sig_type=std_logic lab=a}
+C {lab_pin.sym} 420 -80 0 1 {name=l_M4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -50 0 1 {name=l_M4_b sig_type=std_logic lab=vdd}
+T {mirror 1:1} 460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 150 0 0 {name=Mpc w=2u l=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 180 0 1 {name=l_Mpc_d sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 580 150 0 0 {name=l_Mpc_g sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 620 120 0 1 {name=l_Mpc_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 150 0 1 {name=l_Mpc_b sig_type=std_logic lab=vdd}
+T {vcp = vdd - 1.14 V at 2.5 uA} 660 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -50 0 0 {name=M5 w=50u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -20 0 1 {name=l_M5_d sig_type=std_logic lab=out}
+C {lab_pin.sym} 880 -50 0 0 {name=l_M5_g sig_type=std_logic lab=x}
+C {lab_pin.sym} 920 -80 0 1 {name=l_M5_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -50 0 1 {name=l_M5_b sig_type=std_logic lab=vdd}
+T {output: 36 uA + Iph; short L, small C at x} 960 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M6 w=72u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l_M6_d sig_type=std_logic lab=out}
+C {lab_pin.sym} 880 600 0 0 {name=l_M6_g sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 920 630 0 1 {name=l_M6_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 600 0 1 {name=l_M6_b sig_type=std_logic lab=vss}
+T {sink 3.6:1, 36 uA standing} 960 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=Rz w=1u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 220 0 0 {name=l_Rz_p sig_type=std_logic lab=c2}
+C {lab_pin.sym} 700 280 0 0 {name=l_Rz_m sig_type=std_logic lab=cz}
+T {rppd 0.33 k in Cc path} 760 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=Cc w=28u l=28u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 700 370 0 0 {name=l_Cc_p sig_type=std_logic lab=cz}
+C {lab_pin.sym} 700 430 0 0 {name=l_Cc_m sig_type=std_logic lab=out}
+T {1.2 pF into cascode c2: GBW, Zo/10} 760 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cm w=14u l=14u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 800 120 0 0 {name=l_Cm_p sig_type=std_logic lab=x}
+C {lab_pin.sym} 800 180 0 0 {name=l_Cm_m sig_type=std_logic lab=out}
+T {0.3 pF Miller: damps the Cc local loop} 860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rf w=2u l=15.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l_Rf_p sig_type=std_logic lab=out}
+C {lab_pin.sym} 1200 330 0 0 {name=l_Rf_m sig_type=std_logic lab=iin}
+T {rppd 2.0 k at 27 C tt} 1260 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=Cf w=75u l=75u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1350 270 0 0 {name=l_Cf_p sig_type=std_logic lab=out}
+C {lab_pin.sym} 1350 330 0 0 {name=l_Cf_m sig_type=std_logic lab=iin}
+T {8.5 pF: Rf Cf pole 9.4 MHz} 1410 340 0 0 0.2 0.2 {}

@@ -1,0 +1,401 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -860 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -820 0 0 {name=p3 lab=p}
+C {ipin.sym} -400 -780 0 0 {name=p4 lab=n}
+C {opin.sym} -400 -740 0 0 {name=p5 lab=z}
+C {opin.sym} -400 -700 0 0 {name=p6 lab=w}
+C {iopin.sym} -400 -660 0 0 {name=p7 lab=itail}
+C {ipin.sym} -400 -620 0 0 {name=p8 lab=ibuf}
+T {ports} -420 -960 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QP1
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=cp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=p}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=QN1
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=cn}
+C {lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=n}
+C {lab_pin.sym} 20 190 0 0 {name=l7 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 120 0 0 0 {name=QP2
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 140 -30 0 0 {name=l9 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 100 0 0 0 {name=l10 sig_type=std_logic lab=p}
+C {lab_pin.sym} 140 30 0 0 {name=l11 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 140 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 120 160 0 0 {name=QN2
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 140 130 0 0 {name=l13 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 100 160 0 0 {name=l14 sig_type=std_logic lab=n}
+C {lab_pin.sym} 140 190 0 0 {name=l15 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 140 160 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 240 0 0 0 {name=QP3
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 260 -30 0 0 {name=l17 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 220 0 0 0 {name=l18 sig_type=std_logic lab=p}
+C {lab_pin.sym} 260 30 0 0 {name=l19 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 260 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 240 160 0 0 {name=QN3
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 260 130 0 0 {name=l21 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 220 160 0 0 {name=l22 sig_type=std_logic lab=n}
+C {lab_pin.sym} 260 190 0 0 {name=l23 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 260 160 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=QP4
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 380 -30 0 0 {name=l25 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 340 0 0 0 {name=l26 sig_type=std_logic lab=p}
+C {lab_pin.sym} 380 30 0 0 {name=l27 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 380 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 360 160 0 0 {name=QN4
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 380 130 0 0 {name=l29 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 340 160 0 0 {name=l30 sig_type=std_logic lab=n}
+C {lab_pin.sym} 380 190 0 0 {name=l31 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 380 160 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QP5
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 500 -30 0 0 {name=l33 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 460 0 0 0 {name=l34 sig_type=std_logic lab=p}
+C {lab_pin.sym} 500 30 0 0 {name=l35 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 500 0 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 480 160 0 0 {name=QN5
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 500 130 0 0 {name=l37 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 460 160 0 0 {name=l38 sig_type=std_logic lab=n}
+C {lab_pin.sym} 500 190 0 0 {name=l39 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 500 160 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QP6
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 620 -30 0 0 {name=l41 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 580 0 0 0 {name=l42 sig_type=std_logic lab=p}
+C {lab_pin.sym} 620 30 0 0 {name=l43 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 620 0 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 160 0 0 {name=QN6
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 620 130 0 0 {name=l45 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 580 160 0 0 {name=l46 sig_type=std_logic lab=n}
+C {lab_pin.sym} 620 190 0 0 {name=l47 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 620 160 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=QP7
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 740 -30 0 0 {name=l49 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 700 0 0 0 {name=l50 sig_type=std_logic lab=p}
+C {lab_pin.sym} 740 30 0 0 {name=l51 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 740 0 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 720 160 0 0 {name=QN7
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 740 130 0 0 {name=l53 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 700 160 0 0 {name=l54 sig_type=std_logic lab=n}
+C {lab_pin.sym} 740 190 0 0 {name=l55 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 740 160 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=QP8
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 860 -30 0 0 {name=l57 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 820 0 0 0 {name=l58 sig_type=std_logic lab=p}
+C {lab_pin.sym} 860 30 0 0 {name=l59 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 860 0 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 840 160 0 0 {name=QN8
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 860 130 0 0 {name=l61 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 820 160 0 0 {name=l62 sig_type=std_logic lab=n}
+C {lab_pin.sym} 860 190 0 0 {name=l63 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 860 160 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {input pair: 8 unit npn13G2 a side, separate instances (kit draws 10 % area mismatch per instance)} 0 -90 0 0 0.25 0.25 {}
+T {0.63 uA each at I_T 10 uA; selft=0: self-heating ~0.1 K, thermal node stalls cold starts} 0 -65 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 1080 0 0 0 {name=QC1
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1100 -30 0 0 {name=l65 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1060 0 0 0 {name=l66 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1100 30 0 0 {name=l67 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1100 0 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1080 160 0 0 {name=QC2
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1100 130 0 0 {name=l69 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1060 160 0 0 {name=l70 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1100 190 0 0 {name=l71 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1100 160 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {p-n clamp: b-c diodes (emitter tied to base)} 1140 -40 0 0 0.25 0.25 {}
+T {reversed e-b of a b-e clamp reached 0.91 V at ss; b-c junction is rated 5 V} 1140 -15 0 0 0.25 0.25 {}
+T {one unit each way: ~1 fF across p-n} 1140 10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MCP
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 0 {name=l73 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 -270 0 0 {name=l74 sig_type=std_logic lab=cp}
+C {lab_pin.sym} -20 -300 0 0 {name=l75 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 20 -300 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=MCN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 0 {name=l77 sig_type=std_logic lab=z}
+C {lab_pin.sym} 220 -270 0 0 {name=l78 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 180 -300 0 0 {name=l79 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 220 -300 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {cascodes W/L 4/0.45: gm 87 uS at 5 uA, small c on collectors} -20 -390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -240 0 0 {name=MPF
+l=0.4u
+w=20u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -210 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 -270 0 0 {name=l82 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 480 -240 0 0 {name=l83 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 520 -240 0 0 {name=l84 sig_type=std_logic lab=z}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -360 0 0 {name=MND
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -390 0 0 {name=l85 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 520 -330 0 0 {name=l86 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 480 -360 0 0 {name=l87 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 520 -360 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {cascode gate = itail + vsg(MPF) + vgs(MND): vce = vsg(MPF) + vgs(MND) - vgs(cascode)} 560 -420 0 0 0.25 0.25 {}
+T {MND matches the cascode body effect, so vce ~0.6 V flat over the input level} 560 -395 0 0 0.25 0.25 {}
+T {MPF 20/0.4 weak inversion, gate on the tail draws nothing;} 560 -260 0 0 0.25 0.25 {}
+T {bulk on z (~0.6 V above its source at every level): no level-dependent body effect} 560 -235 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -620 0 0 {name=M1
+l=0.4u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -590 0 0 {name=l89 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 20 -650 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 -620 0 0 {name=l91 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 20 -620 0 0 {name=l92 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -620 0 0 {name=M2
+l=0.4u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -590 0 0 {name=l93 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 220 -650 0 0 {name=l94 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -620 0 0 {name=l95 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 220 -620 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=M3
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -470 0 0 {name=l97 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 20 -530 0 0 {name=l98 sig_type=std_logic lab=a1}
+C {lab_pin.sym} -20 -500 0 0 {name=l99 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 20 -500 0 0 {name=l100 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=M4
+l=0.4u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -470 0 0 {name=l101 sig_type=std_logic lab=z}
+C {lab_pin.sym} 220 -530 0 0 {name=l102 sig_type=std_logic lab=a2}
+C {lab_pin.sym} 180 -500 0 0 {name=l103 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 220 -500 0 0 {name=l104 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 400 -470 0 0 {name=R1
+w=0.5e-6
+l=66e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 -500 0 0 {name=l105 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 400 -440 0 0 {name=l106 sig_type=std_logic lab=vcp}
+T {mirror W/L 10/0.4: gm 60 uS at 5 uA, pole >= 150 MHz; diode on the p side} -20 -730 0 0 0.25 0.25 {}
+T {M3/M4 4/0.4 cascodes; R1 34 k carries I_T/2: vcp = g1 - 0.17 V, vsd(M2) ~0.2 V} -20 -705 0 0 0.25 0.25 {}
+T {z top 2.74 V at vdd 3.0 V (alpha -1 %); vcp tracks this mirror's own vsg} -20 -680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MB0
+l=1u
+w=4u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -330 0 0 {name=l107 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 1120 -270 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 -300 0 0 {name=l109 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 1120 -300 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -300 0 0 {name=MB1
+l=1u
+w=32u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -330 0 0 {name=l111 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1320 -270 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 -300 0 0 {name=l113 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 1320 -300 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -300 0 0 {name=MB2
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -330 0 0 {name=l115 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 -270 0 0 {name=l116 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1480 -300 0 0 {name=l117 sig_type=std_logic lab=ibuf}
+C {lab_pin.sym} 1520 -300 0 0 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -500 0 0 {name=MPD
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -470 0 0 {name=l119 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 -530 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1480 -500 0 0 {name=l121 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1520 -500 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=MPS
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -470 0 0 {name=l123 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1720 -530 0 0 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -500 0 0 {name=l125 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1720 -500 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {ibuf diode 4/1; follower sink 8x (32/1, 16 fingers); gate generator ibuf/8 (0.5/1)} 1080 -240 0 0 0.25 0.25 {}
+T {MPD/MPS 2/1: ibuf/8 into vgn} 1480 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -620 0 0 {name=MF
+l=0.45u
+w=100u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -650 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -590 0 0 {name=l128 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1080 -620 0 0 {name=l129 sig_type=std_logic lab=z}
+C {lab_pin.sym} 1120 -620 0 0 {name=l130 sig_type=std_logic lab=w}
+C {sg13g2_pr/isolbox.sym} 1400 -620 0 0 {name=D1
+model=isolbox
+l=22u
+w=10u
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -680 0 0 {name=l131 sig_type=std_logic lab=w}
+C {lab_pin.sym} 1400 -620 0 0 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1400 -560 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {follower 100/0.45 x20 in its own isolbox, bulk on w: no body effect at 3.0 V, -40 C} 1080 -730 0 0 0.25 0.25 {}
+T {gm 1.05 mS min at 64 uA (ibuf 7.5 uA); beta 0.975 (dibl), flat over corners} 1080 -705 0 0 0.25 0.25 {}
+T {isolbox 22x10: p-well on w, nwell ring on vdd, substrate on vss} 1380 -530 0 0 0.25 0.25 {}
