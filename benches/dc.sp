@@ -1,12 +1,12 @@
-tolvane dc: transfer from photocurrent to out, 0 to 150 uA
+tolvane dc: transfer from photocurrent to out, 0 to 150 uA in 10 uA steps
 .include spice/filter_core.spice
 .include spice/channel.spice
 
-vsup vsup 0 {vdd}
+vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
-vrefs vrefs 0 1.2
+vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
-ipd iin 0 dc 0
+ipd iin 0 pwl(0 0 20u 0 20.01u 10u 24.00u 10u 24.01u 20u 28.00u 20u 28.01u 30u 32.00u 30u 32.01u 40u 36.00u 40u 36.01u 50u 40.00u 50u 40.01u 60u 44.00u 60u 44.01u 70u 48.00u 70u 48.01u 80u 52.00u 80u 52.01u 90u 56.00u 90u 56.01u 100u 60.00u 100u 60.01u 110u 64.00u 110u 64.01u 120u 68.00u 120u 68.01u 130u 72.00u 130u 72.01u 140u 76.00u 140u 76.01u 150u 80.00u 150u)
 cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
@@ -19,22 +19,33 @@ xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
+.save v(out) v(vref) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-op
-let ib = 1e6 * (v(xdut.xbias.rb_p) - v(xdut.xbias.rb_m)) / (v(rrep) / 10u)
-let dark = v(out)
+tran 10n 80u uic
+meas tran vrb find v(xdut.xbias.rb_p) at=80u
+meas tran vrbm find v(xdut.xbias.rb_m) at=80u
+meas tran vrep find v(rrep) at=80u
+let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
 echo "ib_ua = $&ib"
-dc ipd 0 150u 10u
-* incremental slope of each 10 uA step; the one farthest from 2.0 kOhm is the figure
-let vo = v(out) - v(vref)
-let n = length(vo)
-let k = 1
+* settled level of each step over its last 0.5 us; incremental slope of each 10 uA step
 let zt = 2
-while k < n
-  let slope = (vo[k] - vo[k - 1]) / 10u / 1e3
-  if abs(slope - 2) > abs(zt - 2)
-    let zt = slope
+let k = 0
+let previous = 0
+while k < 16
+  let t1 = 19.5u + 4u * k
+  let t2 = 20u + 4u * k
+  meas tran level avg v(out) from=$&t1 to=$&t2
+  meas tran ref avg v(vref) from=$&t1 to=$&t2
+  let vo = level - ref
+  if k > 0
+    let slope = (vo - previous) / 10u / 1e3
+    if abs(slope - 2) > abs(zt - 2)
+      let zt = slope
+    end
+  else
+    let dark = level
   end
+  let previous = vo
   let k = k + 1
 end
 if ib > 4 and ib < 20

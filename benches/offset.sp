@@ -1,10 +1,10 @@
-tolvane offset: out - vref, dark photodiode, untrimmed
+tolvane offset: out - vref, dark photodiode, untrimmed, settled after a supply ramp
 .include spice/filter_core.spice
 .include spice/channel.spice
 
-vsup vsup 0 {vdd}
+vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
-vrefs vrefs 0 1.2
+vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
 ipd iin 0 dc 0
 cpd iin 0 2p
@@ -19,10 +19,16 @@ xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
+.save v(out) v(vref) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-op
-let ib = 1e6 * (v(xdut.xbias.rb_p) - v(xdut.xbias.rb_m)) / (v(rrep) / 10u)
-let vos = 1e3 * (v(out) - v(vref))
+tran 10n 30u uic
+meas tran vo avg v(out) from=28u to=30u
+meas tran vr avg v(vref) from=28u to=30u
+meas tran vrb find v(xdut.xbias.rb_p) at=30u
+meas tran vrbm find v(xdut.xbias.rb_m) at=30u
+meas tran vrep find v(rrep) at=30u
+let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
+let vos = 1e3 * (vo - vr)
 echo "ib_ua = $&ib"
 if ib > 4 and ib < 20
   echo "vos_mv = $&vos"

@@ -1,10 +1,12 @@
-tolvane psrr: supply to out at 100 kHz
+tolvane psrr: 10 mV at 100 kHz on the supply, seen at out
 .include spice/filter_core.spice
 .include spice/channel.spice
 
-vsup vsup 0 dc {vdd} ac 1
-rsup vsup vdd 1
-vrefs vrefs 0 1.2
+vsup vsup 0 pwl(0 0 10u {vdd}) 
+vripple vsup vdd_in sin(0 10m 100k 20u)
+
+rsup vdd_in vdd 1
+vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
 ipd iin 0 dc 75u
 cpd iin 0 2p
@@ -19,12 +21,21 @@ xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
+.save v(out) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-op
-let ib = 1e6 * (v(xdut.xbias.rb_p) - v(xdut.xbias.rb_m)) / (v(rrep) / 10u)
+tran 5n 60u uic
+meas tran vrb find v(xdut.xbias.rb_p) at=60u
+meas tran vrbm find v(xdut.xbias.rb_m) at=60u
+meas tran vrep find v(rrep) at=60u
+let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
 echo "ib_ua = $&ib"
-ac lin 1 100k 100k
-let psrr = -db(v(out)[0])
+* one-bin Fourier transform over the last 4 periods
+let vc = v(out) * cos(2 * pi * 100k * time)
+let vs = v(out) * sin(2 * pi * 100k * time)
+meas tran re integ vc from=20u to=60u
+meas tran im integ vs from=20u to=60u
+let amplitude = 2 * sqrt(re * re + im * im) / 40u
+let psrr = 20 * log10(10m / amplitude)
 if ib > 4 and ib < 20
   echo "psrr_db = $&psrr"
 end

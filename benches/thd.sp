@@ -2,12 +2,12 @@ tolvane thd: 200 kHz, 100 mV peak at out about 75 uA
 .include spice/filter_core.spice
 .include spice/channel.spice
 
-vsup vsup 0 {vdd}
+vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
-vrefs vrefs 0 1.2
+vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
 * 50 uA peak x 2.0 kOhm = 100 mV peak
-ipd iin 0 dc 75u sin(75u 50u 200k 10u)
+ipd iin 0 dc 75u sin(75u 50u 200k 15u)
 cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
@@ -22,12 +22,13 @@ xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
 .save v(out) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-op
-let ib = 1e6 * (v(xdut.xbias.rb_p) - v(xdut.xbias.rb_m)) / (v(rrep) / 10u)
+tran 5n 45u uic
+meas tran vrb find v(xdut.xbias.rb_p) at=45u
+meas tran vrbm find v(xdut.xbias.rb_m) at=45u
+meas tran vrep find v(rrep) at=45u
+let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
 echo "ib_ua = $&ib"
-tran 5n 40u 0 5n
 set filetype=ascii
-* the post step reads the last 4 periods only while the bias is in range
 if ib > 4 and ib < 20
   write thd.raw v(out)
 end
