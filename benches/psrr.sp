@@ -3,7 +3,7 @@ tolvane psrr: 10 mV at 100 kHz on the supply, seen at out
 .include spice/channel.spice
 
 vsup vsup 0 pwl(0 0 10u {vdd}) 
-vripple vsup vdd_in sin(0 10m 100k 20u)
+vripple vsup vdd_in sin(0 10m 100k 30u)
 
 rsup vdd_in vdd 1
 vrefs vrefs 0 pwl(0 0 10u 1.2)
@@ -23,17 +23,17 @@ xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
 .save v(out) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-tran 5n 60u uic
-meas tran vrb find v(xdut.xbias.rb_p) at=60u
-meas tran vrbm find v(xdut.xbias.rb_m) at=60u
-meas tran vrep find v(rrep) at=60u
+tran 5n 80u uic
+meas tran vrb find v(xdut.xbias.rb_p) at=80u
+meas tran vrbm find v(xdut.xbias.rb_m) at=80u
+meas tran vrep find v(rrep) at=80u
 let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
 echo "ib_ua = $&ib"
 * one-bin Fourier transform over the last 4 periods
 let vc = v(out) * cos(2 * pi * 100k * time)
 let vs = v(out) * sin(2 * pi * 100k * time)
-meas tran re integ vc from=20u to=60u
-meas tran im integ vs from=20u to=60u
+meas tran re integ vc from=40u to=80u
+meas tran im integ vs from=40u to=80u
 let amplitude = 2 * sqrt(re * re + im * im) / 40u
 let psrr = 20 * log10(10m / amplitude)
 if ib > 4 and ib < 20

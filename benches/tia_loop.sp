@@ -10,6 +10,10 @@ xcap z1 0 0 0 cap_array
 cw_z1 z1 0 8f
 cw_w1 w1 0 30f
 cadc w1 0 2p
+* op aid: 1 GOhm from the integrating node to 2.0 V; at the operating point it carries under
+* 1 nA (a 5 uV shift at w1) and it is under 0.01 % of z1's admittance at the loop's crossover
+vaid aid 0 2.0
+raid z1 aid 1g
 xbias vdd 0 iref ib_tia ib_buf1 ib_buf2 ib_buf3 bias
 xdac vdd 0 iref t0 t1 t2 t3 it1 it2 it3 dac
 cw_vin vin 0 10f

@@ -42,6 +42,10 @@ def main():
     env = Environment()
     circuit = fixture(light="dc 75u ac 1")
 
+    # one operating point first, so that a channel that does not converge fails at once
+    control = code_lines(NOMINAL_CODE, env.vdd) + bias_probe("check")
+    env.run("check", env.deck("tolvane trim operating point at 27 C", circuit, control, temp=27))
+
     # code search at 27 C
     control = [f"alter ipd dc={SEARCH_UA}u"]
     for code in range(16):
