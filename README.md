@@ -42,18 +42,18 @@ Every figure below comes from the schematic netlists (no block is drawn yet) and
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| function_typical (channel.dev_mv) | at most 15 mV | FIGURE_function_typical | schematic |
-| function_corners (channel.dev_mv) | at most 30 mV | FIGURE_function_corners | schematic |
-| transimpedance (dc.zt_kohm, tt over supply and temperature) | 1.94 to 2.06 kOhm | FIGURE_transimpedance | schematic |
-| transimpedance_res_corners (reported) | 1.94 to 2.06 kOhm | FIGURE_transimpedance_res_corners | schematic |
-| offset (offset.vos_mv, 30 samples, mean and 3 sigma) | within 8 mV | FIGURE_offset | schematic |
-| thd (thd.thd_dbc) | at most -40 dBc | FIGURE_thd | schematic |
-| supply_current (idd.idd_ua) | at most 400 uA | FIGURE_supply_current | schematic |
-| psrr (stretch) | at least 40 dB | FIGURE_psrr | schematic |
-| tia_phase_margin (tia_loop.pm_deg) | at least 55 deg | FIGURE_tia_phase_margin | schematic |
-| bias_startup (startup.ib_ratio) | 0.9 to 1.1 | FIGURE_bias_startup | schematic |
-| npn_vce (vce.vce_max_v) | at most 1.5 V | FIGURE_npn_vce | schematic |
-| npn_vbe_rev (project row) | at most 0.9 V | FIGURE_npn_vbe_rev | schematic |
+| function_typical (channel.dev_mv) | at most 15 mV | 3.74 mV | schematic |
+| function_corners (channel.dev_mv) | at most 30 mV | 17.8 mV at ss, 10.5 mV at ff, 3.74 mV at tt | schematic |
+| transimpedance (dc.zt_kohm, tt over supply and temperature) | 1.94 to 2.06 kOhm | 1.976 to 2.024 kOhm (worst 1.976 at 3.0 V, -40 C) | schematic |
+| transimpedance_res_corners (reported) | 1.94 to 2.06 kOhm | 2.174 kOhm at ss (rppd wcs), 1.822 kOhm at ff (bcs): missed, reported | schematic |
+| offset (offset.vos_mv, 30 samples, mean and 3 sigma) | within 8 mV | -4.63 to +7.44 mV | schematic |
+| thd (thd.thd_dbc) | at most -40 dBc | -50.5 dBc at tt, -60.4 at ff, -38.2 at ss: missed at ss | schematic |
+| supply_current (idd.idd_ua) | at most 400 uA | 233.5 uA | schematic |
+| psrr (stretch) | at least 40 dB | 37.6 dB at tt, 39.4 dB at ff, 35.6 dB at ss: missed (stretch) | schematic |
+| tia_phase_margin (tia_loop.pm_deg) | at least 55 deg | 75.6 deg at tt, 77.7 deg at ss; no figure at ff (operating point) | schematic |
+| bias_startup (startup.ib_ratio) | 0.9 to 1.1 | 1.010 to 1.036 (worst at ff) | schematic |
+| npn_vce (vce.vce_max_v) | at most 1.5 V | 1.39 V worst (ss) | schematic |
+| npn_vbe_rev (project row) | at most 0.9 V | 0.60 V worst (ss) | schematic |
 | cutoff_trimmed, cutoff_untrimmed, attenuation_20mhz, gain_1mhz | see the specification | no figure | pending: the channel's DC operating point does not converge in ngspice |
 | noise | at most 150 uV | no figure | pending: as above |
 | model_cutoff | within 3 % | no figure | pending: the model is not built |
@@ -74,7 +74,7 @@ The tests (Python tests, then the whole sign-off at every corner, then the open 
     make test
 
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`.
-A whole `signoff run` took WALLTIME on 8 cores (measured once, not a timed test).
+A whole `signoff run` took 6 min 44 s on 8 cores (measured once, not a timed test).
 
 ## Contents
 
