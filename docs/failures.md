@@ -57,7 +57,7 @@ Each entry is a failure met while designing, its cause and the fix that went int
 - ngspice's transient operating point with supply ramping (optran, last field non-zero) drops
   independent current sources, so it returns the dark state with a photocurrent present. It is not
   used.
-- THD at ss (-40 C, 3.0 V, wcs) is -37.6 dBc against the -40 dBc row; -50.5 dBc at tt. A run at ss
+- THD at ss (-40 C, 3.0 V, wcs) is -38.2 dBc against the -40 dBc row; -50.5 dBc at tt. A run at ss
   that wrote the inner nodes put the TIA output at -63 dBc and w1 at -39 dBc, so the distortion
   comes from VDBA1. Lengthening the mirror's cascode-bias resistor (more VSD on the mirror device)
   changed nothing. The likely cause is the bipolar pair's input range at -40 C: VDBA1's input carries
