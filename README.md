@@ -54,8 +54,11 @@ Every figure below comes from the schematic netlists (no block is drawn yet) and
 | bias_startup (startup.ib_ratio) | 0.9 to 1.1 | 1.010 to 1.036 (worst at ff) | schematic |
 | npn_vce (vce.vce_max_v) | at most 1.5 V | 1.39 V worst (ss) | schematic |
 | npn_vbe_rev (project row) | at most 0.9 V | 0.60 V worst (ss) | schematic |
-| cutoff_trimmed, cutoff_untrimmed, attenuation_20mhz, gain_1mhz | see the specification | no figure | pending: the channel's DC operating point does not converge in ngspice |
-| noise | at most 150 uV | no figure | pending: as above |
+| cutoff_trimmed (trim.fc_mhz, every corner at -40, 27 and 105 C) | 1.84 to 2.16 MHz | 1.963 to 2.050 MHz (codes 13 at ss, 8 at tt, 3 at ff) | schematic |
+| cutoff_untrimmed (stretch, code 7) | 1.84 to 2.16 MHz | 1.587 (ss) to 2.445 MHz (ff), 1.952 MHz at tt: missed, reported | schematic |
+| attenuation_20mhz (trim.atten_20mhz_db) | at least 52 dB | 44.1 dB at ss, 46.1 at tt, 48.0 at ff: missed | schematic |
+| gain_1mhz (trim.gain_1mhz_err_db) | within 0.5 dB | -0.042 to +0.074 dB | schematic |
+| noise | at most 150 uV | no figure | pending: the channel's DC operating point does not converge in ngspice |
 | model_cutoff | within 3 % | no figure | pending: the model is not built |
 
 ## Use
@@ -74,7 +77,7 @@ The tests (Python tests, then the whole sign-off at every corner, then the open 
     make test
 
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`.
-A whole `signoff run` took 6 min 44 s on 8 cores (measured once, not a timed test).
+A whole `signoff run` took 18 min on 8 cores (measured once, not a timed test).
 
 ## Contents
 

@@ -51,9 +51,10 @@ Each entry is a failure met while designing, its cause and the fix that went int
   bias currents, the bias feeding either the DAC or the follower biases but not both, or any case
   with a 100 MOhm leak on z1. The three integrating nodes in nested loops leave the DC problem
   ill-conditioned. The cause in the circuit is not found. Every bench that can start from a supply
-  ramp (channel, dc, offset, thd, psrr, idd, startup, vce) now runs as a transient; the TIA loop is
-  opened with VDBA1 alone as its load; trim and noise still need the operating point and give no
-  figure (listed in signoff/pending).
+  ramp (channel, dc, offset, thd, psrr, idd, startup, vce) now runs as a transient, the trim bench
+  measures the response with photocurrent tones in a transient, and the TIA loop is opened with
+  VDBA1 alone as its load. Noise still needs the operating point and gives no figure (listed in
+  signoff/pending).
 - ngspice's transient operating point with supply ramping (optran, last field non-zero) drops
   independent current sources, so it returns the dark state with a photocurrent present. It is not
   used.
@@ -68,3 +69,10 @@ Each entry is a failure met while designing, its cause and the fix that went int
   converges or not from one netlist edit to the next: it converged at every corner with the first
   capacitor array and failed at ss and ff after the array lost its fractional cells. A 1 GOhm aid
   from z1 to 2.0 V brought ss back; ff still fails.
+- The first transient trim bench read the cutoff at 1.2 MHz at tt: its 3 uA tones near the cutoff
+  and its 50 uA tone at 20 MHz drove VDBA1's input past its +/-V_T range and compressed gm. With
+  0.3 uA tones and a 3 uA tone at 20 MHz the same run reads about 1.95 MHz. The same compression
+  happens in use: the specification's +/-50 uA line-rate modulation puts about 55 mV at 20 MHz on
+  VDBA1's input (the TIA gives little rejection there), so the filter's small-signal cutoff drops
+  while the modulation is on. The DC level at out stays within 3.7 mV at tt (channel bench). Not
+  fixed.
