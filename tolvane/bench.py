@@ -35,8 +35,6 @@ irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 """
 
-BIAS_PROBE = "1e6 * (v(xdut.xbias.rb_p) - v(xdut.xbias.rb_m)) / (v(rrep) / 10u)"
-
 
 class BenchError(Exception):
     pass
