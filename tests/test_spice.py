@@ -28,7 +28,7 @@ def first_order_file(path, fc=1.5e6):
 
 
 def test_reads_a_typed_ac_file():
-    plot = read_plot(CASES / "rc_ac.raw", "ac")
+    plot = read_plot(CASES / "rc_ac_typed.txt", "ac")
     assert plot.complex
     assert plot.scale.real == pytest.approx([1e5, 1e6, 1e7])
     assert plot["v(out)"][1] == pytest.approx(0.5 - 0.5j)
@@ -65,7 +65,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_missing_vector_fails():
     with pytest.raises(SpiceOutputError):
-        read_plot(CASES / "rc_ac.raw")["v(in)"]
+        read_plot(CASES / "rc_ac_typed.txt")["v(in)"]
 
 
 def run_cli(*args):
