@@ -21,8 +21,8 @@ xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
 
 * op aid: the three integrating nodes make the DC operating point ill-conditioned in ngspice.
-* 1 GOhm from each to a source set at its settled level from a transient; it carries under 1 pA
-* at the operating point and is under 0.01 % of the node admittance at 100 kHz.
+* 1 GOhm from each to a source set at its settled level from a transient, under 0.03 % of the
+* smallest node's admittance at 100 kHz. The operating point still does not converge with it.
 vaid1 aid1 0 0
 vaid2 aid2 0 0
 vaid3 aid3 0 0

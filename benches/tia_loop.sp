@@ -10,8 +10,8 @@ xcap z1 0 0 0 cap_array
 cw_z1 z1 0 8f
 cw_w1 w1 0 30f
 cadc w1 0 2p
-* op aid: 1 GOhm from the integrating node to 2.0 V; at the operating point it carries under
-* 1 nA (a 5 uV shift at w1) and it is under 0.01 % of z1's admittance at the loop's crossover
+* op aid: 1 GOhm from the integrating node to 2.0 V; z1 sits 0.1 to 0.3 V below it, so it carries
+* under 0.3 nA (under 2 uV at w1), and it is under 0.01 % of z1's admittance at the crossover
 vaid aid 0 2.0
 raid z1 aid 1g
 xbias vdd 0 iref ib_tia ib_buf1 ib_buf2 ib_buf3 bias
@@ -39,9 +39,6 @@ irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
 .control
-let pm = 1000
-let ugf = 0
-let ib = 0
 * plots ac1 and ac2 hold the dark runs, ac3 and ac4 the runs at 300 uA
 foreach level 0 300u
   alterparam iph = $level
@@ -84,8 +81,9 @@ if pm_light < pm
   let ugf = fu_light / 1e6
 end
 let ib = op2.ib
+let ib_dark = op1.ib
 echo "ib_ua = $&ib"
-if ib > 4 and ib < 20
+if ib > 4 and ib < 20 and ib_dark > 4 and ib_dark < 20
   echo "pm_deg = $&pm"
   echo "ugf_mhz = $&ugf"
 end
