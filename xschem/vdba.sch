@@ -175,29 +175,6 @@ C {lab_pin.sym} 860 190 0 0 {name=l63 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 860 160 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {input pair: 8 unit npn13G2 a side, separate instances (kit draws 10 % area mismatch per instance)} 0 -90 0 0 0.25 0.25 {}
 T {0.63 uA each at I_T 10 uA; selft=0: self-heating ~0.1 K, thermal node stalls cold starts} 0 -65 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1080 0 0 0 {name=QC1
-model=npn13G2
-spiceprefix=X
-Nx=1
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
-}
-C {lab_pin.sym} 1100 -30 0 0 {name=l65 sig_type=std_logic lab=n}
-C {lab_pin.sym} 1060 0 0 0 {name=l66 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1100 30 0 0 {name=l67 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1100 0 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1080 160 0 0 {name=QC2
-model=npn13G2
-spiceprefix=X
-Nx=1
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
-}
-C {lab_pin.sym} 1100 130 0 0 {name=l69 sig_type=std_logic lab=p}
-C {lab_pin.sym} 1060 160 0 0 {name=l70 sig_type=std_logic lab=n}
-C {lab_pin.sym} 1100 190 0 0 {name=l71 sig_type=std_logic lab=n}
-C {lab_pin.sym} 1100 160 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {p-n clamp: b-c diodes (emitter tied to base)} 1140 -40 0 0 0.25 0.25 {}
-T {reversed e-b of a b-e clamp reached 0.91 V at ss; b-c junction is rated 5 V} 1140 -15 0 0 0.25 0.25 {}
-T {one unit each way: ~1 fF across p-n} 1140 10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MCP
 l=0.45u
 w=4u

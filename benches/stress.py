@@ -9,9 +9,9 @@ import sys
 
 import numpy
 
-from .bench import (BenchError, Environment, bias_in_window, devices, fixture, levels_above,
+from .harness import (BenchError, Environment, bias_in_window, devices, fixture, levels_above,
                     main_guard, printed, subcircuits)
-from .spice import SpiceOutputError, read_plot
+from tolvane.spice import SpiceOutputError, read_plot
 
 BENCH_NETS = ["vdd", "0", "iin", "vref", "out", "t0", "t1", "t2", "t3"]
 RAMP = "pwl(0 0 10u {vdd})"

@@ -15,9 +15,10 @@ import sys
 
 import numpy
 
-from . import measure
-from .bench import BenchError, Environment, bias_in_window, fixture, main_guard, printed
-from .spice import SpiceOutputError, read_plot
+from tolvane import measure
+from tolvane.spice import SpiceOutputError, read_plot
+
+from .harness import BenchError, Environment, bias_in_window, fixture, main_guard, printed
 
 LEVELS_UA = (0, 75, 150)
 SEARCH_UA = 75
