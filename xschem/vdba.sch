@@ -201,9 +201,9 @@ C {lab_pin.sym} 180 -300 0 0 {name=l79 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 220 -300 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {cascodes W/L 4/0.45: gm 87 uS at 5 uA, small c on collectors} -20 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -240 0 0 {name=MPF
-l=0.4u
-w=20u
-ng=4
+l=1u
+w=4u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -211,7 +211,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 -210 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 -270 0 0 {name=l82 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 480 -240 0 0 {name=l83 sig_type=std_logic lab=itail}
-C {lab_pin.sym} 520 -240 0 0 {name=l84 sig_type=std_logic lab=z}
+C {lab_pin.sym} 520 -240 0 0 {name=l84 sig_type=std_logic lab=s1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -360 0 0 {name=MND
 l=0.45u
 w=2u
@@ -226,8 +226,8 @@ C {lab_pin.sym} 480 -360 0 0 {name=l87 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 520 -360 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {cascode gate = itail + vsg(MPF) + vgs(MND): vce = vsg(MPF) + vgs(MND) - vgs(cascode)} 560 -420 0 0 0.25 0.25 {}
 T {MND matches the cascode body effect, so vce ~0.6 V flat over the input level} 560 -395 0 0 0.25 0.25 {}
-T {MPF 20/0.4 weak inversion, gate on the tail draws nothing;} 560 -260 0 0 0.25 0.25 {}
-T {bulk on z (~0.6 V above its source at every level): no level-dependent body effect} 560 -235 0 0 0.25 0.25 {}
+T {MPF 4/1 in moderate inversion: vce 0.41 (ff) to 0.72 V (ss), flat over level} 560 -260 0 0 0.25 0.25 {}
+T {bulk on its source: no body effect, and its n-well off z} 560 -235 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -620 0 0 {name=M1
 l=0.4u
 w=10u
@@ -254,8 +254,8 @@ C {lab_pin.sym} 180 -620 0 0 {name=l95 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 220 -620 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=M3
 l=0.4u
-w=4u
-ng=1
+w=10u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -266,8 +266,8 @@ C {lab_pin.sym} -20 -500 0 0 {name=l99 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 -500 0 0 {name=l100 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -500 0 0 {name=M4
 l=0.4u
-w=4u
-ng=1
+w=10u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -278,7 +278,7 @@ C {lab_pin.sym} 180 -500 0 0 {name=l103 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 220 -500 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 400 -470 0 0 {name=R1
 w=0.5e-6
-l=66e-6
+l=130e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -288,7 +288,7 @@ m=1
 C {lab_pin.sym} 400 -500 0 0 {name=l105 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 400 -440 0 0 {name=l106 sig_type=std_logic lab=vcp}
 T {mirror W/L 10/0.4: gm 60 uS at 5 uA, pole >= 150 MHz; diode on the p side} -20 -730 0 0 0.25 0.25 {}
-T {M3/M4 4/0.4 cascodes; R1 34 k carries I_T/2: vcp = g1 - 0.17 V, vsd(M2) ~0.2 V} -20 -705 0 0 0.25 0.25 {}
+T {M3/M4 10/0.4 cascodes at the mirror's density; R1 68 k carries I_T/2: vsd(M2) 0.22 (ff) to 0.26 V (ss), vdsat + 60 mV} -20 -705 0 0 0.25 0.25 {}
 T {z top 2.74 V at vdd 3.0 V (alpha -1 %); vcp tracks this mirror's own vsg} -20 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MB0
 l=1u
