@@ -20,97 +20,97 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {25 units of 2/8: 0.04 I0 a unit; L 8u keeps a tail within 1 % over 0.3 V} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MF1 w=36u l=8u ng=18 model=sg13_hv_nmos spiceprefix=X m=1}
+T {25 fingers of 2/8 = I0; L 8u keeps a tail within 1 % over 0.3 V} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MF1 w=34.6u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {18 units: fixed 0.72 I0} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 120 0 0 {name=MB10 w=2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {34.6/8: fixed 0.692 I0} 340 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 120 0 0 {name=MB10 w=2.2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 90 0 0 {name=l9 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 120 0 0 {name=l10 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 320 150 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 120 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1 unit: bit 0} 340 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MB11 w=4u l=8u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
+T {1 unit of 2.2/8 (0.044 I0): bit 0} 340 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MB11 w=4.4u l=8u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 210 0 0 {name=l13 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 240 0 0 {name=l14 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 320 270 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 240 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {2 units: bit 1} 340 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 360 0 0 {name=MB12 w=8u l=8u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+T {2 units of 2.2/8 (0.044 I0): bit 1} 340 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 360 0 0 {name=MB12 w=8.8u l=8u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 330 0 0 {name=l17 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 360 0 0 {name=l18 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 320 390 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 360 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {4 units: bit 2} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=MB13 w=16u l=8u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+T {4 units of 2.2/8 (0.044 I0): bit 2} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 480 0 0 {name=MB13 w=17.6u l=8u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 450 0 0 {name=l21 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 480 0 0 {name=l22 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 320 510 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 480 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {8 units: bit 3} 340 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MF2 w=36u l=8u ng=18 model=sg13_hv_nmos spiceprefix=X m=1}
+T {8 units of 2.2/8 (0.044 I0): bit 3} 340 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MF2 w=34.6u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {18 units: fixed 0.72 I0} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 120 0 0 {name=MB20 w=2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {34.6/8: fixed 0.692 I0} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 120 0 0 {name=MB20 w=2.2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 90 0 0 {name=l29 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 120 0 0 {name=l30 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 620 150 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 120 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {1 unit: bit 0} 640 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=MB21 w=4u l=8u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
+T {1 unit of 2.2/8 (0.044 I0): bit 0} 640 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=MB21 w=4.4u l=8u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 210 0 0 {name=l33 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 240 0 0 {name=l34 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 240 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {2 units: bit 1} 640 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=MB22 w=8u l=8u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+T {2 units of 2.2/8 (0.044 I0): bit 1} 640 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 360 0 0 {name=MB22 w=8.8u l=8u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 330 0 0 {name=l37 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 360 0 0 {name=l38 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 390 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 360 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {4 units: bit 2} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 480 0 0 {name=MB23 w=16u l=8u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+T {4 units of 2.2/8 (0.044 I0): bit 2} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 480 0 0 {name=MB23 w=17.6u l=8u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 450 0 0 {name=l41 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 480 0 0 {name=l42 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 620 510 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 480 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {8 units: bit 3} 640 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MF3 w=36u l=8u ng=18 model=sg13_hv_nmos spiceprefix=X m=1}
+T {8 units of 2.2/8 (0.044 I0): bit 3} 640 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MF3 w=34.6u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 -30 0 0 {name=l45 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 0 0 0 {name=l46 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 920 30 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {18 units: fixed 0.72 I0} 940 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 120 0 0 {name=MB30 w=2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {34.6/8: fixed 0.692 I0} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 120 0 0 {name=MB30 w=2.2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 90 0 0 {name=l49 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 120 0 0 {name=l50 sig_type=std_logic lab=g0}
 C {lab_pin.sym} 920 150 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 120 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {1 unit: bit 0} 940 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 240 0 0 {name=MB31 w=4u l=8u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
+T {1 unit of 2.2/8 (0.044 I0): bit 0} 940 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 240 0 0 {name=MB31 w=4.4u l=8u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 210 0 0 {name=l53 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 240 0 0 {name=l54 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 920 270 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 240 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {2 units: bit 1} 940 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 360 0 0 {name=MB32 w=8u l=8u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+T {2 units of 2.2/8 (0.044 I0): bit 1} 940 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 360 0 0 {name=MB32 w=8.8u l=8u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 330 0 0 {name=l57 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 360 0 0 {name=l58 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 920 390 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 360 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {4 units: bit 2} 940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MB33 w=16u l=8u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+T {4 units of 2.2/8 (0.044 I0): bit 2} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MB33 w=17.6u l=8u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 450 0 0 {name=l61 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 480 0 0 {name=l62 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 920 510 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 480 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {8 units: bit 3} 940 460 0 0 0.2 0.2 {}
+T {8 units of 2.2/8 (0.044 I0): bit 3} 940 460 0 0 0.2 0.2 {}
 T {gate switches: a bit's units take the diode's gate or vss; no switch in the tail path} 0 620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MS0 w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 690 0 0 {name=l65 sig_type=std_logic lab=iref}

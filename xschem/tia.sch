@@ -73,13 +73,13 @@ C {lab_pin.sym} 620 120 0 1 {name=l_Mpc_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 150 0 1 {name=l_Mpc_b sig_type=std_logic lab=vdd}
 T {vcp = vdd - 1.14 V at 2.5 uA} 660 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -50 0 0 {name=M5 w=50u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -20 0 1 {name=l_M5_d sig_type=std_logic lab=out}
+C {lab_pin.sym} 920 -20 0 1 {name=l_M5_d sig_type=std_logic lab=oa}
 C {lab_pin.sym} 880 -50 0 0 {name=l_M5_g sig_type=std_logic lab=x}
 C {lab_pin.sym} 920 -80 0 1 {name=l_M5_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 -50 0 1 {name=l_M5_b sig_type=std_logic lab=vdd}
 T {output: 36 uA + Iph; short L, small C at x} 960 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M6 w=72u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l_M6_d sig_type=std_logic lab=out}
+C {lab_pin.sym} 920 570 0 1 {name=l_M6_d sig_type=std_logic lab=oa}
 C {lab_pin.sym} 880 600 0 0 {name=l_M6_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 630 0 1 {name=l_M6_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l_M6_b sig_type=std_logic lab=vss}
@@ -90,17 +90,25 @@ C {lab_pin.sym} 700 280 0 0 {name=l_Rz_m sig_type=std_logic lab=cz}
 T {rppd 0.33 k in Cc path} 760 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=Cc w=28u l=28u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l_Cc_p sig_type=std_logic lab=cz}
-C {lab_pin.sym} 700 430 0 0 {name=l_Cc_m sig_type=std_logic lab=out}
+C {lab_pin.sym} 700 430 0 0 {name=l_Cc_m sig_type=std_logic lab=oa}
 T {1.2 pF into cascode c2: GBW, Zo/10} 760 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cm w=14u l=14u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 800 120 0 0 {name=l_Cm_p sig_type=std_logic lab=x}
-C {lab_pin.sym} 800 180 0 0 {name=l_Cm_m sig_type=std_logic lab=out}
+C {lab_pin.sym} 800 180 0 0 {name=l_Cm_m sig_type=std_logic lab=oa}
 T {0.3 pF Miller: damps the Cc local loop} 860 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rf w=2u l=15.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l_Rf_p sig_type=std_logic lab=out}
+C {lab_pin.sym} 1200 270 0 0 {name=l_Rf_p sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1200 330 0 0 {name=l_Rf_m sig_type=std_logic lab=iin}
 T {rppd 2.0 k at 27 C tt} 1260 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=Cf w=75u l=75u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1350 270 0 0 {name=l_Cf_p sig_type=std_logic lab=out}
+C {lab_pin.sym} 1350 270 0 0 {name=l_Cf_p sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1350 330 0 0 {name=l_Cf_m sig_type=std_logic lab=iin}
 T {8.5 pF: Rf Cf pole 9.4 MHz} 1410 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=Ro w=1u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 270 0 0 {name=l_Ro_p sig_type=std_logic lab=oa}
+C {lab_pin.sym} 1500 330 0 0 {name=l_Ro_m sig_type=std_logic lab=out}
+T {rppd 10 k: 5 x the op-amp's open-loop Zo, so the loop barely sees Co} 1560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=Co w=45.5u l=45.5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1650 270 0 0 {name=l_Co_p sig_type=std_logic lab=out}
+C {lab_pin.sym} 1650 330 0 0 {name=l_Co_m sig_type=std_logic lab=vss}
+T {3.1 pF: with VDBA1's input, output pole 5.0 MHz at tt, 12 dB at 20 MHz} 1710 340 0 0 0.2 0.2 {}
