@@ -229,9 +229,9 @@ T {MND matches the cascode body effect, so vce ~0.6 V flat over the input level}
 T {MPF 4/1 in moderate inversion: vce 0.41 (ff) to 0.72 V (ss), flat over level} 560 -260 0 0 0.25 0.25 {}
 T {bulk on its source: no body effect, and its n-well off z} 560 -235 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -620 0 0 {name=M1
-l=0.4u
-w=10u
-ng=2
+l=0.8u
+w=20u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -241,9 +241,9 @@ C {lab_pin.sym} 20 -650 0 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -620 0 0 {name=l91 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 -620 0 0 {name=l92 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -620 0 0 {name=M2
-l=0.4u
-w=10u
-ng=2
+l=0.8u
+w=20u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -287,8 +287,8 @@ m=1
 }
 C {lab_pin.sym} 400 -500 0 0 {name=l105 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 400 -440 0 0 {name=l106 sig_type=std_logic lab=vcp}
-T {mirror W/L 10/0.4: gm 60 uS at 5 uA, pole >= 150 MHz; diode on the p side} -20 -730 0 0 0.25 0.25 {}
-T {M3/M4 10/0.4 cascodes at the mirror's density; R1 68 k carries I_T/2: vsd(M2) 0.22 (ff) to 0.26 V (ss), vdsat + 60 mV} -20 -705 0 0 0.25 0.25 {}
+T {mirror W/L 20/0.8, 16 um2 a device: 0.63 mV input offset sigma (1.33 mV at 10/0.4); diode on the p side} -20 -730 0 0 0.25 0.25 {}
+T {M3/M4 10/0.4 cascodes at the mirror's density; R1 68 k carries I_T/2: vsd(M2) 0.255 (ff) to 0.28 V (ss), vdsat + 95 mV} -20 -705 0 0 0.25 0.25 {}
 T {z top 2.74 V at vdd 3.0 V (alpha -1 %); vcp tracks this mirror's own vsg} -20 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MB0
 l=1u
