@@ -1,10 +1,11 @@
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia vdba cap_array bias dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists test pytest signoff channel pending clean
+.PHONY: all netlists test pytest signoff channel pending clean vdba1_mismatch trim_yield crossings
 
 all: netlists
 
@@ -35,6 +36,15 @@ pending:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tolvane.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# records outside CI: each prints its figures and keeps its log in build/studies
+build/studies:
+	@mkdir -p $@
+
+vdba1_mismatch: netlists | build/studies
+	set -o pipefail; for corner in tt ff; do \
+	  signoff sim studies/vdba1_mismatch.toml vdba1_offset --corner $$corner --samples 30 || exit 1; \
+	done 2>&1 | tee build/studies/$@.log
 
 clean:
 	rm -rf build
