@@ -42,9 +42,9 @@ build/studies:
 	@mkdir -p $@
 
 vdba1_mismatch: netlists | build/studies
-	set -o pipefail; for corner in tt ff; do \
-	  signoff sim studies/vdba1_mismatch.toml vdba1_offset --corner $$corner --samples 30 || exit 1; \
-	done 2>&1 | tee build/studies/$@.log
+	set -o pipefail; { status=0; for corner in tt ff; do \
+	  signoff sim studies/vdba1_mismatch.toml vdba1_offset --corner $$corner --samples 30 || status=1; \
+	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
 clean:
 	rm -rf build
