@@ -6,12 +6,27 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
+from tolvane.spice import SpiceOutputError, read_plot
+
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_WINDOW_UA = (4.0, 20.0)
 
+TRANSIMPEDANCE_OHM = 2.0e3
+LINEAR_UA = 150.0
+FUNCTION_WINDOW_MV = 30.0
+OP_WINDOW_MV = 2.0
+
+# nets whose operating point must match the settled transient
+CHECKED_NETS = {"out": "out", "vin": "xdut.vin", "w1": "xdut.xcore.w1", "w2": "xdut.xcore.w2",
+                "z1": "xdut.xcore.z1", "z2": "xdut.xcore.z2", "z3": "xdut.xcore.z3"}
+BIAS_NETS = ("xdut.xbias.rb_p", "xdut.xbias.rb_m", "rrep")
+
+DUT = "xdut vdd 0 iin vref out t0 t1 t2 t3 channel"
+
 # supply and host reference through their source impedances, photodiode with 2 pF and its
-# junction, the ADC's
-# 2 pF, trim pins through 1 kOhm and a replica of the bias core's R_B
+# junction, the ADC's 2 pF, trim pins through 1 kOhm and a replica of the bias core's R_B
 FIXTURE = """
 vsup vsup 0 {supply}
 rsup vsup vdd 1
@@ -22,18 +37,31 @@ cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
 cadc out 0 2p
-vt0 t0s 0 0
-vt1 t1s 0 0
-vt2 t2s 0 0
-vt3 t3s 0 0
+vt0 t0s 0 {trim[0]}
+vt1 t1s 0 {trim[1]}
+vt2 t2s 0 {trim[2]}
+vt3 t3s 0 {trim[3]}
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
 rt3 t3s t3 1k
-xdut vdd 0 iin vref out t0 t1 t2 t3 channel
+{dut}
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 """
+
+# settle transient: supply ramp, then one segment per state; a state is read at its segment's end
+RAMP_US = 10.0
+FIRST_END_US = 30.0
+SEGMENT_US = 4.0
+EDGE_US = 0.1
+GRID_US = 0.5
+# at 100 ns the ramp stopped at ff with 'timestep too small' in VDBA1's pair
+MAX_STEP_NS = 10
+
+# plain Newton only: no gmin or source stepping, and a zero step deselects the transient fallback
+PLAIN_NEWTON = "optran 1 0 0 0 10u 0"
+FALLBACKS = re.compile(r"(?i)transient op|gmin stepping|source stepping|gmin step|source step")
 
 
 class BenchError(Exception):
@@ -55,11 +83,11 @@ class Environment:
         lines += [f"osdi {pdk / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, title, circuit, control, temp=None):
+    def deck(self, title, circuit, control, temp=None, above=None):
         header = self.header
         if temp is not None:
             header = re.sub(r"(?im)^\.temp\s+\S+", f".temp {temp}", header)
-        return "\n".join([title, header, self.netlist, levels_above(), circuit,
+        return "\n".join([title, header, self.netlist, above or levels_above(), circuit,
                           ".control", "set filetype=ascii", *control, ".endc", ".end", ""])
 
     def run(self, name, text):
@@ -71,16 +99,28 @@ class Environment:
                                     stderr=subprocess.STDOUT, timeout=1500)
         output = log.read_text()
         if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation\(s\) aborted|no such vector", output):
-            raise BenchError(f"ngspice failed on {name}.sp; see {log}")
+            raise BenchError(f"ngspice failed on {name}.sp; see {log}{unconverged(output)}")
         return output
+
+
+def unconverged(output):
+    """The nets that ngspice marks as not converged in its last-node-voltages dump."""
+    nets = re.findall(r"(?m)^(\S+)\s+\S+\s+\S+\s+\*\s*$", output)
+    return f" (not converged: {', '.join(nets[:12])})" if nets else ""
 
 
 def levels_above():
     return "\n".join((ROOT / "spice" / name).read_text() for name in ("filter_core.spice", "channel.spice"))
 
 
-def fixture(supply="{vdd}", reference="1.2", light="dc 75u"):
-    return FIXTURE.format(supply=supply, reference=reference, light=light)
+def trim_levels(code, level="{vdd}"):
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} is outside 0 .. 15")
+    return [level if code >> bit & 1 else "0" for bit in range(4)]
+
+
+def fixture(supply="{vdd}", reference="1.2", light="dc 75u", trim=("0", "0", "0", "0"), dut=DUT):
+    return FIXTURE.format(supply=supply, reference=reference, light=light, trim=trim, dut=dut)
 
 
 def printed(output, name):
@@ -104,6 +144,147 @@ def main_guard(name, body):
     except BenchError as err:
         print(f"{name}: {err}", file=sys.stderr)
         return 1
+
+
+# operating point from a settle transient
+class State:
+    """One settled condition of the channel: trim code and photocurrent."""
+
+    def __init__(self, code, light_ua):
+        self.code = code
+        self.light_ua = light_ua
+        self.settled = {}
+        self.solved = {}
+
+    def __repr__(self):
+        return f"code {self.code}, {self.light_ua:g} uA"
+
+    @property
+    def ib_ua(self):
+        rb_p, rb_m, rep = (self.solved[n] for n in BIAS_NETS)
+        return 1e6 * (rb_p - rb_m) / (rep / 10e-6)
+
+    @property
+    def op_err_mv(self):
+        return 1e3 * max(abs(self.solved[n] - self.settled[n]) for n in CHECKED_NETS.values())
+
+    @property
+    def function_dev_mv(self):
+        """Settled out against vref + 2.0 kOhm x Iph; None outside the linear range."""
+        if self.light_ua > LINEAR_UA:
+            return None
+        ideal = self.settled["vref"] + TRANSIMPEDANCE_OHM * self.light_ua * 1e-6
+        return 1e3 * (self.settled["out"] - ideal)
+
+
+def segment_ends(states):
+    return [FIRST_END_US + SEGMENT_US * i for i in range(len(states))]
+
+
+def staircase(values, ends, start=0.0):
+    """pwl text: a ramp to the first value over RAMP_US, then a step of EDGE_US at each segment end."""
+    points = [(0.0, start), (RAMP_US, values[0])]
+    for end, before, after in zip(ends, values, values[1:]):
+        points += [(end, before), (end + EDGE_US, after)]
+    return "pwl(" + " ".join(f"{t:g}u {v}" for t, v in points) + ")"
+
+
+def settle(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
+    """Supply ramp, then each state in turn; fills every circuit net's settled value into each state."""
+    ends = segment_ends(states)
+    bits = [trim_levels(s.code, "{vdd}") for s in states]
+    trim = [staircase([b[bit] for b in bits], ends) for bit in range(4)]
+    light = staircase([f"{s.light_ua:g}u" for s in states], ends, start="0")
+    circuit = fixture(f"pwl(0 0 {RAMP_US:g}u {{vdd}})", f"pwl(0 0 {RAMP_US:g}u 1.2)", light, trim, dut) + extra
+    stop = ends[-1]
+    control = [f"tran {GRID_US:g}u {stop:g}u 0 {MAX_STEP_NS:g}n uic", "linearize", f"write {tag}.raw"]
+    title = f"tolvane settle: " + "; ".join(map(repr, states))
+    env.run(tag, env.deck(title, circuit, control, temp=temp, above=above))
+    try:
+        plot = read_plot(env.folder / f"{tag}.raw", "transient")
+    except SpiceOutputError as err:
+        raise BenchError(str(err)) from None
+    time = plot.scale
+    if time[-1] < stop * 1e-6 * (1 - 1e-9):
+        raise BenchError(f"{tag}: the transient ended early, at {time[-1]:g} s")
+    nets = [n for n in plot.names[1:] if circuit_net(n)]
+    for state, end in zip(states, ends):
+        index = int(numpy.argmin(abs(time - end * 1e-6)))
+        if abs(time[index] - end * 1e-6) > 1e-12:
+            raise BenchError(f"{tag}: no sample at {end:g} us")
+        state.settled = {net_name(n): float(plot[n][index]) for n in nets}
+        missing = [n for n in list(CHECKED_NETS.values()) + ["vref"] if n not in state.settled]
+        if missing:
+            raise BenchError(f"{tag}: the transient holds no {', '.join(missing)}")
+    return states
+
+
+def circuit_net(name):
+    """A node voltage of a circuit net: no branch current, no device-internal node."""
+    lower = name.lower()
+    if lower.startswith("i(") or "#" in lower or lower == "time":
+        return False
+    return True
+
+
+def net_name(vector):
+    match = re.fullmatch(r"(?i)v\((.*)\)", vector)
+    return (match.group(1) if match else vector).lower()
+
+
+def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="", light_ac="", extra=""):
+    """Operating point of one state by plain Newton from its settled nets, then the analyses.
+
+    The transient fallback, gmin and source stepping are switched off and also searched for in the
+    log, because .ac and .noise each solve their own operating point."""
+    if not state.settled:
+        raise BenchError(f"{state!r} has not been settled")
+    trim = trim_levels(state.code, "{vdd}")
+    circuit = fixture(f"dc {{vdd}} {supply_ac}", "dc 1.2", f"dc {state.light_ua:g}u {light_ac}", trim, dut)
+    nodesets = [f".nodeset v({net})={value:.9g}" for net, value in sorted(state.settled.items())
+                if net not in ("0", "gnd")]
+    saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + list(BIAS_NETS))
+    control = [PLAIN_NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
+    title = f"tolvane operating point: {state!r}"
+    output = env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
+                                   above=above))
+    if FALLBACKS.search(output):
+        raise BenchError(f"{tag}: ngspice left plain Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
+    try:
+        plot = read_plot(env.folder / f"{tag}_op.raw")
+    except SpiceOutputError as err:
+        raise BenchError(str(err)) from None
+    state.solved = {net_name(n): float(plot[n][0]) for n in plot.names}
+    return output
+
+
+def report(name, states):
+    """Print the checks of the states; True when every figure may be printed."""
+    good = True
+    for state in states:
+        dev = state.function_dev_mv
+        if dev is None:
+            print(f"{name}: {state!r}: out {state.settled['out']:.4f} V, above the linear range, not checked",
+                  file=sys.stderr)
+        else:
+            ideal = state.settled["vref"] + TRANSIMPEDANCE_OHM * state.light_ua * 1e-6
+            print(f"{name}: {state!r}: settled out {state.settled['out']:.4f} V against {ideal:.4f} V "
+                  f"(vref + 2.0 kOhm x Iph): {dev:+.2f} mV", file=sys.stderr)
+            good &= abs(dev) <= FUNCTION_WINDOW_MV
+        print(f"{name}: {state!r}: operating point within {state.op_err_mv:.3g} mV of the settled nets, "
+              f"bias {state.ib_ua:.3f} uA", file=sys.stderr)
+        good &= state.op_err_mv <= OP_WINDOW_MV and bias_in_window(state.ib_ua)
+    checked = [abs(s.function_dev_mv) for s in states if s.function_dev_mv is not None]
+    print(f"ib_ua = {min(s.ib_ua for s in states):.4g}")
+    print(f"ib_max_ua = {max(s.ib_ua for s in states):.4g}")
+    print(f"op_err_mv = {max(s.op_err_mv for s in states):.4g}")
+    if checked:
+        print(f"function_dev_mv = {max(checked):.3f}")
+    if not good:
+        print(f"{name}: a bias outside 4 .. 20 uA, an operating point more than 2 mV from the settled "
+              f"transient, or out more than 30 mV from vref + 2.0 kOhm x Iph; figures withheld",
+              file=sys.stderr)
+    return good
 
 
 # netlists: subcircuits and their instances, for walking the hierarchy
@@ -150,3 +331,10 @@ def devices(library, cell, top, instance, connections):
 
     walk(top, instance, connections)
     return found
+
+
+def read(env, name, kind):
+    try:
+        return read_plot(env.folder / name, kind)
+    except SpiceOutputError as err:
+        raise BenchError(str(err)) from None

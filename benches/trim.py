@@ -1,141 +1,99 @@
-"""Trim bench: choose the code at 27 C, then measure the channel's response at the run's temperature.
-
-A signoff command bench. The channel's DC operating point does not converge in ngspice, so the
-response is measured in transient: after a supply ramp and 30 us of settling, photocurrent tones
-at 0.1 to 3.0 MHz (0.3 uA each) and at 20 MHz (3 uA) are added to the mean photocurrent, and one
-whole 10 us period of out is taken apart by single-bin Fourier transforms. The tones are kept
-small because VDBA1's input range is about +/-V_T: 3 uA tones near the cutoff compressed its gm
-and read the cutoff 30 % low. The code is chosen at
-75 uA with the corner's process and supply at 27 C; the chosen and the nominal code are then run
-at 0, 75 and 150 uA at the run's temperature, and each figure is the worst of the three levels.
-"""
+"""Trim bench: the code chosen at 27 C, then the channel's .ac at the run's temperature."""
 
 import math
 import sys
 
-import numpy
-
 from tolvane import measure
-from tolvane.spice import SpiceOutputError, read_plot
 
-from .harness import BenchError, Environment, bias_in_window, fixture, main_guard, printed
+from .harness import BenchError, Environment, State, main_guard, read, report, settle, solve
 
 LEVELS_UA = (0, 75, 150)
 SEARCH_UA = 75
 NOMINAL_CODE = 7
 TARGET_HZ = 2.0e6
-SMALL_TONES_HZ = (0.1e6, 1.0e6, 1.4e6, 1.6e6, 1.8e6, 2.0e6, 2.2e6, 2.4e6, 2.6e6, 2.8e6, 3.0e6)
-SMALL_UA = 0.3
 STOP_HZ = 20e6
-STOP_UA = 3.0
-START_US = 30.0
-WINDOW_US = 10.0
-END_US = 45.0
+SWEEP = "ac dec 40 1k 100meg"
+
+# tail current of a code, in units of the bias core's I0
+DAC_FIXED = 0.692
+DAC_UNIT = 0.044
 
 
-def tones():
-    lines = [f"itone{i} iin 0 sin(0 {SMALL_UA}u {f:g} {START_US}u)" for i, f in enumerate(SMALL_TONES_HZ)]
-    lines.append(f"itone_stop iin 0 sin(0 {STOP_UA}u {STOP_HZ:g} {START_US}u)")
-    return "\n".join(lines) + "\n"
+def dac_share(code):
+    return DAC_FIXED + DAC_UNIT * code
 
 
-def simulate(env, tag, code, level_ua, temp=None):
-    circuit = fixture(supply="pwl(0 0 10u {vdd})", reference="pwl(0 0 10u 1.2)", light=f"dc {level_ua}u")
-    circuit = circuit.replace("vt0 t0s 0 0\nvt1 t1s 0 0\nvt2 t2s 0 0\nvt3 t3s 0 0\n",
-                              "".join(f"vt{bit} t{bit}s 0 pwl(0 0 10u {{vdd * {code >> bit & 1}}})\n"
-                                      for bit in range(4)))
-    control = [f"tran 1n {END_US}u 0 2n uic",
-               f"write {tag}.raw v(out) v(xdut.vin)",
-               f"meas tran vrb_p find v(xdut.xbias.rb_p) at={END_US}u",
-               f"meas tran vrb_m find v(xdut.xbias.rb_m) at={END_US}u",
-               f"meas tran vrep find v(rrep) at={END_US}u",
-               "let ib = 1e6 * (vrb_p - vrb_m) / (vrep / 10u)",
-               'echo "ib_end = $&ib"']
-    title = f"tolvane trim: code {code}, {level_ua} uA"
-    output = env.run(tag, env.deck(title, circuit + tones(), control, temp=temp))
-    bias = printed(output, "ib_end")
+def respond(env, tag, state, temp=None):
+    """.ac of one settled state: (out, vin) per amp of photocurrent, and the frequencies."""
+    analyses = [SWEEP, f"write {tag}_ac.raw v(out) v(xdut.vin)"]
+    solve(env, tag, state, analyses, temp=temp, light_ac="ac 1")
+    plot = read(env, f"{tag}_ac.raw", "ac")
+    return plot.scale.real, plot["v(out)"], plot["v(xdut.vin)"]
+
+
+def figures(freqs, out, vin):
     try:
-        plot = read_plot(env.folder / f"{tag}.raw", "transient")
-        time, out, vin = plot.scale, plot["v(out)"], plot["v(xdut.vin)"]
-    except SpiceOutputError as err:
+        return (measure.cutoff_hz(freqs, out), measure.gain_error_db(freqs, out, 1.0e6),
+                measure.attenuation_db(freqs, out, STOP_HZ), measure.attenuation_db(freqs, out / vin, STOP_HZ))
+    except measure.MeasureError as err:
         raise BenchError(str(err)) from None
-    return bias, response(time, out), response(time, vin)
 
 
-def response(time, signal):
-    """Complex amplitude of each tone over the last whole period, per amp of its photocurrent."""
-    start = (END_US - WINDOW_US) * 1e-6
-    if time[-1] < END_US * 1e-6 * (1 - 1e-9):
-        raise BenchError("the transient ended early")
-    grid = start + numpy.arange(20000) * WINDOW_US * 1e-6 / 20000
-    uniform = numpy.interp(grid, time, signal)
-    result = {}
-    for f, amplitude in [(f, SMALL_UA) for f in SMALL_TONES_HZ] + [(STOP_HZ, STOP_UA)]:
-        phasor = 2 * numpy.mean(uniform * numpy.exp(-2j * math.pi * f * grid))
-        result[f] = phasor / (amplitude * 1e-6)
-    return result
+def search_code(env, temp=27, searched=None):
+    """The code whose cutoff at 75 uA lies nearest 2.0 MHz (in ratio) at temp; each state run is
+    appended to searched as (state, cutoff in Hz)."""
+    cutoffs = {}
 
+    def run(codes, tag):
+        states = settle(env, tag, [State(c, SEARCH_UA) for c in codes], temp=temp)
+        for state in states:
+            freqs, out, vin = respond(env, f"{tag}_code{state.code}", state, temp=temp)
+            cutoffs[state.code] = figures(freqs, out, vin)[0]
+            if searched is not None:
+                searched.append((state, cutoffs[state.code]))
 
-def figures(out, vin):
-    freqs = numpy.array(SMALL_TONES_HZ)
-    h = numpy.array([out[f] for f in SMALL_TONES_HZ])
-    fc = measure.cutoff_hz(freqs, h)
-    gain_err = measure.gain_error_db(freqs, h, 1.0e6)
-    atten = 20 * math.log10(abs(out[SMALL_TONES_HZ[0]]) / abs(out[STOP_HZ]))
-    filter_dc = abs(out[SMALL_TONES_HZ[0]] / vin[SMALL_TONES_HZ[0]])
-    filter_stop = abs(out[STOP_HZ] / vin[STOP_HZ])
-    return fc, gain_err, atten, 20 * math.log10(filter_dc / filter_stop)
+    # predict from gm's share of the code, then walk to the nearest of the neighbours
+    run([NOMINAL_CODE], "search")
+    share = dac_share(NOMINAL_CODE) * TARGET_HZ / cutoffs[NOMINAL_CODE]
+    code = min(15, max(0, round((share - DAC_FIXED) / DAC_UNIT)))
+    for step in range(4):
+        missing = [c for c in (code - 1, code, code + 1) if 0 <= c <= 15 and c not in cutoffs]
+        if missing:
+            run(missing, f"search{step}")
+        best = min((c for c in (code - 1, code, code + 1) if 0 <= c <= 15),
+                   key=lambda c: abs(math.log(cutoffs[c] / TARGET_HZ)))
+        if best == code:
+            return code
+        code = best
+    raise BenchError(f"the code search did not settle; cutoffs by code: {cutoffs}")
 
 
 def main():
     env = Environment()
-    biases = []
-
-    # code search at 27 C: start at the nominal code, predict from gm's share of the code, then
-    # settle on the nearest of the neighbours
-    cutoffs = {}
-
-    def cutoff_at(code):
-        if code not in cutoffs:
-            bias, out, vin = simulate(env, f"search{code}", code, SEARCH_UA, temp=27)
-            biases.append(bias)
-            cutoffs[code] = figures(out, vin)[0]
-        return cutoffs[code]
-
-    fc = cutoff_at(NOMINAL_CODE)
-    share = (0.72 + 0.04 * NOMINAL_CODE) * TARGET_HZ / fc
-    code = min(15, max(0, round((share - 0.72) / 0.04)))
-    for _ in range(4):
-        best = min((c for c in (code - 1, code, code + 1) if 0 <= c <= 15),
-                   key=lambda c: abs(math.log(cutoff_at(c) / TARGET_HZ)))
-        if best == code:
-            break
-        code = best
+    searched = []
+    code = search_code(env, temp=27, searched=searched)
 
     # chosen and nominal code at the run's temperature, dark to full scale
+    codes = [code] if code == NOMINAL_CODE else [code, NOMINAL_CODE]
+    states = settle(env, "levels", [State(c, level) for c in codes for level in LEVELS_UA])
     fc, untrimmed, atten, atten_filter, gain_err = [], [], [], [], []
-    for level in LEVELS_UA:
-        bias, out, vin = simulate(env, f"code{code}_{level}", code, level)
-        biases.append(bias)
-        f, g, a, af = figures(out, vin)
-        fc.append(f)
-        gain_err.append(g)
-        atten.append(a)
-        atten_filter.append(af)
-        if code == NOMINAL_CODE:
+    for state in states:
+        f, g, a, af = figures(*respond(env, f"code{state.code}_{state.light_ua:g}", state))
+        if state.code == NOMINAL_CODE:
             untrimmed.append(f)
-        else:
-            bias, out, vin = simulate(env, f"code{NOMINAL_CODE}_{level}", NOMINAL_CODE, level)
-            biases.append(bias)
-            untrimmed.append(figures(out, vin)[0])
+        if state.code == code:
+            fc.append(f)
+            gain_err.append(g)
+            atten.append(a)
+            atten_filter.append(af)
 
-    print(f"ib_ua = {min(biases):.4g}")
-    print(f"ib_max_ua = {max(biases):.4g}")
-    if not bias_in_window(*biases):
-        print("trim: bias current outside 4 .. 20 uA; figures withheld", file=sys.stderr)
+    everything = [s for s, _ in searched] + states
+    for state, cutoff in searched:
+        print(f"trim: search at 27 C, {state!r}: fc {cutoff / 1e6:.4f} MHz", file=sys.stderr)
+    if not report("trim", everything):
         return 0
     print(f"code = {code}")
-    print(f"fc_search_mhz = {cutoffs[code] / 1e6:.5f}")
+    print(f"fc_search_mhz = {dict((s.code, f) for s, f in searched)[code] / 1e6:.5f}")
     print(f"fc_mhz = {measure.farthest(fc, TARGET_HZ) / 1e6:.5f}")
     print(f"fc_untrimmed_mhz = {measure.farthest(untrimmed, TARGET_HZ) / 1e6:.5f}")
     print(f"atten_20mhz_db = {min(atten):.3f}")

@@ -104,3 +104,45 @@ def test_incremental_slopes_find_a_clipped_top():
     slopes = measure.incremental_slopes(current, out)
     assert measure.farthest(slopes, 2000) == pytest.approx(0.0)
     assert numpy.polyfit(current, out, 1)[0] > 1900
+
+
+def test_level_of_a_first_order_pole():
+    assert measure.level_db(GRID, 4 * first_order(GRID, 1e5), 1e5) == pytest.approx(20 * math.log10(4 / math.sqrt(2)), abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.level_db(GRID, first_order(GRID, 1e5), 1e9)
+
+
+def two_pole_loop(freqs, gain=1000, first=1e3, second=5e6):
+    s = 1j * numpy.asarray(freqs)
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_tian_gives_the_loop_gain_back():
+    t = two_pole_loop(GRID)
+    ratio = 0.3 + 0.2j
+    tv = t * (1 + ratio) + ratio
+    ti = t * (1 + 1 / ratio) + 1 / ratio
+    assert numpy.allclose(measure.tian_loop_gain(tv, ti), t, rtol=1e-9)
+
+
+def test_phase_margin_of_two_poles():
+    f = numpy.logspace(3, 9, 3001)
+    t = two_pole_loop(f)
+    unity = f[numpy.argmin(abs(abs(t) - 1))]
+    expected = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 5e6))
+    margin, crossing = measure.phase_margin(f, t)
+    assert crossing == pytest.approx(unity, rel=5e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 40 < margin < 80
+
+
+def test_phase_margin_of_a_sign_slip_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(GRID, -two_pole_loop(GRID))
+
+
+def test_phase_margin_needs_a_crossing():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(GRID, two_pole_loop(GRID, gain=0.5))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(GRID, two_pole_loop(GRID, gain=1e9, second=1e12))

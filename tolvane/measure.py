@@ -113,3 +113,44 @@ def incremental_slopes(x, y):
     x = _check_axis(x, "sweep")
     y = numpy.asarray(y, dtype=float)
     return numpy.diff(y) / numpy.diff(x)
+
+
+def level_db(freqs, h, at_hz):
+    """Absolute gain (dB) at a frequency, log interpolated."""
+    f = _check_axis(freqs, "frequency")
+    if not f[0] <= at_hz <= f[-1]:
+        raise MeasureError(f"{at_hz:g} Hz is outside the swept {f[0]:g} .. {f[-1]:g} Hz")
+    return float(numpy.interp(math.log(at_hz), numpy.log(f), gain_db(h)))
+
+
+def tian_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from the return ratios of a voltage and a current injection at one break point
+    (Middlebrook's double injection as Tian arranged it)."""
+    tv = numpy.asarray(voltage_ratio, dtype=complex)
+    ti = numpy.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError("the two injections differ in length")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(freqs, loop):
+    """(phase margin in degrees, unity-gain frequency in Hz) at the first fall of |T| through 1;
+    the phase is unwrapped from the lowest frequency, where T must be above 1 and near 0 degrees."""
+    f = _check_axis(freqs, "frequency")
+    t = numpy.asarray(loop, dtype=complex)
+    if len(t) != len(f):
+        raise MeasureError("frequency and loop gain differ in length")
+    magnitude = gain_db(t)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(t)))
+    if magnitude[0] <= 0:
+        raise MeasureError("the loop gain is not above 1 at the lowest frequency")
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees: positive feedback or a sign slip")
+    below = numpy.nonzero(magnitude <= 0)[0]
+    if not len(below):
+        raise MeasureError("the loop gain never falls to 1 in the swept range")
+    k = below[0]
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    share = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
+    crossing = x0 + share * (x1 - x0)
+    return 180 + float(phase[k - 1] + share * (phase[k] - phase[k - 1])), math.exp(crossing)
