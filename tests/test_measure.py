@@ -146,3 +146,90 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(GRID, two_pole_loop(GRID, gain=0.5))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(GRID, two_pole_loop(GRID, gain=1e9, second=1e12))
+
+
+def uneven_time(stop, points=4001, seed=11):
+    rng = numpy.random.default_rng(seed)
+    t = numpy.sort(rng.uniform(0, stop, points))
+    t[0], t[-1] = 0.0, stop
+    return t
+
+
+def test_window_mean_of_a_ramp_and_of_a_square():
+    t = uneven_time(10e-6)
+    assert measure.window_mean(t, 1.2 + 1e3 * t, 2e-6, 6e-6) == pytest.approx(1.204, abs=1e-9)
+    fine = numpy.arange(0, 10e-6 + 1e-12, 0.1e-9)
+    square = 25e-6 + numpy.where(numpy.mod(fine, 50e-9) < 25e-9, 100e-6, 0.0)
+    assert measure.window_mean(fine, square, 3e-6, 5e-6, 50e-9) == pytest.approx(75e-6, rel=2e-3)
+
+
+def test_window_mean_needs_whole_periods_and_the_record():
+    t = uneven_time(10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, 3e-6, 3.07e-6, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, 8e-6, 12e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t[:-1], 2e-6, 4e-6)
+    broken = numpy.array(t)
+    broken[100] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, broken, 0, 4e-6)
+
+
+@pytest.mark.parametrize("slope", [0.5e3, -0.5e3])
+def test_window_drift_has_the_sign_of_the_slope(slope):
+    t = uneven_time(10e-6)
+    assert measure.window_drift(t, 1.3 + slope * t, 2e-6, 6e-6) == pytest.approx(slope * 2e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("bumps", [(3e-3, -5e-3), (-5e-3, 3e-3)])
+def test_worst_deviation_in_both_orders(bumps):
+    t = numpy.linspace(0, 4e-6, 4001)
+    y = numpy.full_like(t, 1.35)
+    y[1000] += bumps[0]
+    y[3000] += bumps[1]
+    assert measure.worst_deviation(t, y, 0.5e-6, 3.5e-6, 1.35) == pytest.approx(-5e-3)
+
+
+def test_slope_through_origin():
+    current = numpy.array([0, 75e-6, 150e-6])
+    volts = 2000 * current + numpy.array([1e-3, 2e-3, 0])
+    assert measure.slope_through_origin(current, volts) == pytest.approx(2000 + 1.5e-7 / 2.8125e-8, rel=1e-9)
+    assert measure.slope_through_origin([75e-6], [-0.15]) == pytest.approx(-2000)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_through_origin([0, 0], [1e-3, 2e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.slope_through_origin([0, 75e-6], [1e-3])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential_from_either_side(sign):
+    t = numpy.linspace(0, 20e-6, 20001)
+    tau = 1e-6
+    y = 1.35 + sign * 0.3 * numpy.exp(-numpy.maximum(t - 10e-6, 0) / tau)
+    expected = tau * math.log(0.3 / 2e-3)
+    assert measure.settle_time(t, y, 10e-6, 20e-6, 1.35, 2e-3) == pytest.approx(expected, rel=1e-3)
+    assert measure.settle_time(t, y, 12e-6, 20e-6, 1.35, 2e-3) == pytest.approx(expected - 2e-6, rel=1e-3)
+
+
+def test_settle_time_takes_the_last_exit_of_a_ringing_step():
+    t = numpy.linspace(0, 10e-6, 100001)
+    y = 1.35 + 0.01 * numpy.exp(-t / 2e-6) * numpy.cos(2 * math.pi * 1e6 * t)
+    settled = measure.settle_time(t, y, 0, 10e-6, 1.35, 2e-3)
+    assert 2.8e-6 < settled < 3.3e-6
+    assert numpy.all(numpy.abs(y[t > settled + 1e-9] - 1.35) <= 2e-3)
+
+
+def test_settle_time_within_from_the_start_and_never():
+    t = numpy.linspace(0, 10e-6, 1001)
+    assert measure.settle_time(t, numpy.full_like(t, 1.351), 0, 10e-6, 1.35, 2e-3) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, 1.35 + 1e3 * t, 0, 10e-6, 1.35, 2e-3)
+
+
+def test_window_may_end_on_a_rounded_last_time_point():
+    t = numpy.linspace(0, 7.599999999999999e-05, 7601)
+    assert measure.window_mean(t, 2 + 0 * t, 75e-6, 76e-6) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, 2 + 0 * t, 75e-6, 76.001e-6)

@@ -154,3 +154,88 @@ def phase_margin(freqs, loop):
     share = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
     crossing = x0 + share * (x1 - x0)
     return 180 + float(phase[k - 1] + share * (phase[k] - phase[k - 1])), math.exp(crossing)
+
+
+def _record(time, signal):
+    t = _check_axis(time, "time")
+    y = numpy.asarray(signal, dtype=float)
+    if y.shape != t.shape:
+        raise MeasureError("time and signal differ in length")
+    if not numpy.all(numpy.isfinite(y)):
+        raise MeasureError("the signal holds a value that is not a number")
+    return t, y
+
+
+def _window(t, y, start, stop):
+    """Samples inside [start, stop] with both ends interpolated. The ends may lie a billionth of the
+    record outside it, since simulators print the last time point rounded."""
+    slack = 1e-9 * (t[-1] - t[0])
+    if not (t[0] - slack <= start < stop <= t[-1] + slack):
+        raise MeasureError(f"window {start:g} .. {stop:g} s is not inside the record {t[0]:g} .. {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    tw = numpy.concatenate(([start], t[inside], [stop]))
+    return tw, numpy.interp(tw, t, y)
+
+
+def _whole_periods(start, stop, period):
+    if period is None:
+        return
+    count = (stop - start) / period
+    if count < 1 - 1e-6 or abs(count - round(count)) > 1e-6:
+        raise MeasureError(f"window {start:g} .. {stop:g} s is not a whole number of {period:g} s periods")
+
+
+def window_mean(time, signal, start, stop, period=None):
+    """Mean of a sampled signal over [start, stop], by trapezoids; with a period, the window must hold
+    whole periods."""
+    t, y = _record(time, signal)
+    _whole_periods(start, stop, period)
+    tw, yw = _window(t, y, start, stop)
+    return float(numpy.sum((yw[1:] + yw[:-1]) * numpy.diff(tw)) / 2 / (stop - start))
+
+
+def window_drift(time, signal, start, stop, period=None):
+    """Mean over the second half of a window minus the mean over its first half."""
+    middle = (start + stop) / 2
+    return window_mean(time, signal, middle, stop, period) - window_mean(time, signal, start, middle, period)
+
+
+def window_extremes(time, signal, start, stop):
+    t, y = _record(time, signal)
+    _, yw = _window(t, y, start, stop)
+    return float(yw.min()), float(yw.max())
+
+
+def worst_deviation(time, signal, start, stop, target):
+    """The signed deviation from target of largest size inside the window."""
+    low, high = window_extremes(time, signal, start, stop)
+    return farthest([low - target, high - target], 0.0)
+
+
+def slope_through_origin(x, y):
+    """Least-squares slope of y = k x."""
+    x = numpy.asarray(x, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    if x.shape != y.shape or not len(x):
+        raise MeasureError("no points, or x and y differ in length")
+    weight = float(numpy.dot(x, x))
+    if weight == 0:
+        raise MeasureError("every x is zero")
+    return float(numpy.dot(x, y)) / weight
+
+
+def settle_time(time, signal, start, stop, final, tolerance):
+    """Time from start until the signal stays within tolerance of final up to stop (interpolated
+    at the last exit from the band); an error when it is outside at stop."""
+    t, y = _record(time, signal)
+    tw, yw = _window(t, y, start, stop)
+    outside = numpy.nonzero(numpy.abs(yw - final) > tolerance)[0]
+    if not len(outside):
+        return 0.0
+    k = outside[-1]
+    if k == len(yw) - 1:
+        raise MeasureError(f"the signal is {yw[-1] - final:+.4g} from its final level at {stop:g} s, "
+                           f"outside +/-{tolerance:g}")
+    edge = final + tolerance if yw[k] > final else final - tolerance
+    crossing = tw[k] + (edge - yw[k]) * (tw[k + 1] - tw[k]) / (yw[k + 1] - yw[k])
+    return float(crossing - start)
