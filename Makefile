@@ -4,8 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tia vdba cap_array bias dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists test pytest signoff channel pending clean vdba1_mismatch trim_yield crossings
+.PHONY: all netlists test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings
 
 all: netlists
 
@@ -18,6 +21,38 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1 \
 	  || { cat build/netlist/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# the drawn filter core: GDS, the netlist LVS compares it with, Magic's extraction
+layout: build/layout/filter_core.gds build/netlist/filter_core.spice
+	signoff extract signoff/filter_core.toml filter_core
+
+build/layout/pcells.gds: layout/pcells.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/pcells.py $@
+
+# magic exits 0 after a Tcl error, so the GDS is removed first and checked after
+build/layout/filter_core.gds: layout/filter_core.tcl build/layout/pcells.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/filter_core.tcl build/layout \
+	  </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@: not written"; exit 1; }
+
+# Magic extracts no isolbox, so the LVS netlist of vdba leaves it out (lvs_ignore)
+build/netlist/lvs/vdba.spice: xschem/vdba.sch xschem/vdba.sym
+	@mkdir -p build/netlist/lvs $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' -o build/netlist/lvs $< \
+	  >build/netlist/lvs/vdba.log 2>&1 || { cat build/netlist/lvs/vdba.log; exit 1; }
+	@grep -qi '^\.subckt vdba ' $@ || { echo "$@: no .subckt vdba"; exit 1; }
+
+# the core as drawn: no estimated wire loads
+build/netlist/filter_core.spice: spice/filter_core.spice build/netlist/lvs/vdba.spice build/netlist/cap_array.spice
+	{ grep -v '^cw_' $<; cat build/netlist/lvs/vdba.spice build/netlist/cap_array.spice; } >$@
+
+layout-png: build/layout/filter_core.gds
+	$(KLAYOUT_PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
+	  view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); \
+	  view.save_image(sys.argv[3], 600, 800)' $< $(LAYER_PROPERTIES) docs/filter_core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

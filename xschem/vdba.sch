@@ -366,6 +366,7 @@ C {lab_pin.sym} 1080 -620 0 0 {name=l129 sig_type=std_logic lab=z}
 C {lab_pin.sym} 1120 -620 0 0 {name=l130 sig_type=std_logic lab=w}
 C {sg13g2_pr/isolbox.sym} 1400 -620 0 0 {name=D1
 model=isolbox
+lvs_ignore=open
 l=22u
 w=10u
 spiceprefix=X

@@ -1,0 +1,38 @@
+tolvane filter_core_ac: the core alone, cutoff by .ac with ideal tails and follower biases
+* vin at mid range (vref plus 2 kOhm x 75 uA); every n is on out, so out follows vin at dc
+
+vsup vdd 0 {vdd}
+vin vin 0 dc 1.35 ac 1
+it1 it1 0 10u
+it2 it2 0 10u
+it3 it3 0 10u
+ib1 vdd ib_buf1 1.75u
+ib2 vdd ib_buf2 1.75u
+ib3 vdd ib_buf3 7.5u
+xcore vdd 0 vin out it1 it2 it3 ib_buf1 ib_buf2 ib_buf3 filter_core
+cadc out 0 2p
+
+* a cold op fails at ff: start Newton near the typical state
+.nodeset v(out)=1.35 v(xcore.w1)=1.35 v(xcore.w2)=1.35 v(it1)=0.7 v(it2)=0.7 v(it3)=0.7
+.nodeset v(xcore.z1)=1.9 v(xcore.z2)=1.9 v(xcore.z3)=1.97
+.nodeset v(xcore.x1.cp)=1.28 v(xcore.x1.cn)=1.28 v(xcore.x1.s1)=1.36 v(xcore.x1.vgn)=2.18
+.nodeset v(xcore.x1.g1)={vdd-0.72} v(xcore.x1.vcp)={vdd-1.05} v(xcore.x1.a1)={vdd-0.27} v(xcore.x1.a2)={vdd-0.27}
+.nodeset v(xcore.x2.cp)=1.28 v(xcore.x2.cn)=1.28 v(xcore.x2.s1)=1.36 v(xcore.x2.vgn)=2.18
+.nodeset v(xcore.x2.g1)={vdd-0.72} v(xcore.x2.vcp)={vdd-1.05} v(xcore.x2.a1)={vdd-0.27} v(xcore.x2.a2)={vdd-0.27}
+.nodeset v(xcore.x3.cp)=1.42 v(xcore.x3.cn)=1.42 v(xcore.x3.s1)=1.36 v(xcore.x3.vgn)=2.18
+.nodeset v(xcore.x3.g1)={vdd-0.72} v(xcore.x3.vcp)={vdd-1.05} v(xcore.x3.a1)={vdd-0.27} v(xcore.x3.a2)={vdd-0.27}
+
+.control
+op
+let dev = 1e3 * (v(out) - v(vin))
+echo "out_dev_mv = $&dev"
+if abs(dev) < 20
+  ac dec 100 100k 20meg
+  meas ac g0 find vdb(out) at=100k
+  let g3 = g0 - 3.0103
+  meas ac fc when vdb(out)=$&g3
+  let fc_mhz = fc / 1e6
+  echo "fc_mhz = $&fc_mhz"
+end
+.endc
+.end

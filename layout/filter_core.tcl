@@ -1,0 +1,392 @@
+set kit $env(PDK_ROOT)/ihp-sg13g2
+set build [lindex $argv end]
+gds readonly true
+gds rescale false
+gds read $kit/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+gds read $build/pcells.gds
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {cut lower upper x y {h 0.2} {w 0.2}} {
+    set a [expr {$w / 2 + 0.1}]
+    set b [expr {$h / 2 + 0.1}]
+    rect $lower [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    rect $upper [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    rect $cut [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
+}
+proc v1 {x y} { via via1 m1 m2 $x $y }
+proc v2 {x y} { via via2 m2 m3 $x $y }
+proc v3 {x y} { via via3 m3 m4 $x $y }
+proc v4 {x y} { via via4 m4 m5 $x $y }
+
+proc hwire {layer y x1 x2 {w 0.3}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $w / 2}] [expr {max($x1, $x2)}] [expr {$y + $w / 2}]
+}
+proc vwire {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+}
+
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+# vdba: a metal3 bus on the left, a line a net; every terminal reaches
+# its line on metal2 at a height of its own
+
+set nets {p itail cp vcp g1 a1 vdd pd ibuf vss s1 vgn a2 z w cn n}
+proc bus_x {net} { return [expr {3.0 + 0.8 * [lsearch $::nets $net]}] }
+
+proc tap {net x y} {
+    global reach
+    set xb [bus_x $net]
+    hwire m2 $y $xb $x
+    v2 $xb $y
+    if {![info exists reach($net)]} { set reach($net) [list $y $y] }
+    lassign $reach($net) lo hi
+    set reach($net) [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+}
+
+# a mos drawn by the kit's pcell, origin at its active's lower left
+proc strip_x {x l k} { return [expr {$x + 0.15 + $k * ($l + 0.38)}] }
+proc finger_x {x l k} { return [expr {$x + 0.34 + $l / 2 + $k * ($l + 0.38)}] }
+
+# source (even strips) or drain (odd strips) of dev {x l ng ws} joined on metal2 at height y
+proc strap {net dev y0 side y} {
+    lassign $dev x l ng ws
+    for {set k [expr {$side eq "d" ? 1 : 0}]} {$k <= $ng} {incr k 2} {
+        set xs [strip_x $x $l $k]
+        if {$y < $y0 + 0.2} { vwire m1 $xs [expr {$y - 0.2}] $y0 0.16 }
+        v1 $xs $y
+        set far $xs
+    }
+    tap $net $far $y
+}
+
+# one gate bar over devices {x l ng ws} on a row at y0
+proc gates {net y0 devices} {
+    set top 0
+    foreach d $devices { set top [expr {max($top, [lindex $d 3])}] }
+    set yb [expr {$y0 + $top + 0.18}]
+    set first ""
+    foreach d $devices {
+        lassign $d x l ng ws
+        for {set k 0} {$k < $ng} {incr k} {
+            set xg [finger_x $x $l $k]
+            if {$ws < $top} {
+                rect poly [expr {$xg - $l / 2}] [expr {$y0 + $ws + 0.1}] [expr {$xg + $l / 2}] $yb
+            }
+            rect pc [expr {$xg - 0.08}] [expr {$yb + 0.12}] [expr {$xg + 0.08}] [expr {$yb + 0.28}]
+            if {$first eq ""} { set first [expr {$xg - $l / 2}]; set xv $xg }
+            set last [expr {$xg + $l / 2}]
+            set xl $xg
+        }
+    }
+    rect poly $first $yb $last [expr {$yb + 0.4}]
+    rect m1 [expr {$xv - 0.13}] [expr {$yb + 0.02}] [expr {$xl + 0.13}] [expr {$yb + 0.38}]
+    v1 $xv [expr {$yb + 0.22}]
+    tap $net $xv [expr {$yb + 0.22}]
+}
+
+# substrate (p) or well (n) tie strip, joined on metal2 at height y if given
+proc tie {kind net x1 y1 x2 y2 {y ""}} {
+    rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    rect [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}]
+    rect m1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    if {$y eq ""} return
+    set xc [expr {($x1 + $x2) / 2}]
+    v1 $xc $y
+    tap $net $xc $y
+}
+
+load vdba -silent
+set x0 19.0
+
+# follower MF in the isolbox, bulk and sources on w
+# the p+ tie keeps 1.24 um inside the buried layer (nmosi.b)
+set yi 1.5
+place isolbox_22_10 $x0 $yi
+set mf [list [expr {$x0 + 1.8}] 0.45 20 5]
+set yf [expr {$yi + 1.4}]
+place nhv_100_045_20 [lindex $mf 0] $yf
+rect psd [expr {$x0 + 0.6}] [expr {$yi + 0.7}] [expr {$x0 + 1.2}] [expr {$yi + 6.9}]
+rect psc [expr {$x0 + 0.82}] [expr {$yi + 0.92}] [expr {$x0 + 0.98}] [expr {$yi + 6.68}]
+rect m1 [expr {$x0 + 0.72}] [expr {$yi + 0.5}] [expr {$x0 + 1.08}] [expr {$yi + 6.78}]
+rect m1 [expr {$x0 + 0.72}] [expr {$yi + 0.5}] [expr {[strip_x [lindex $mf 0] 0.45 20] + 0.08}] [expr {$yi + 0.8}]
+for {set k 0} {$k <= 20} {incr k 2} {
+    vwire m1 [strip_x [lindex $mf 0] 0.45 $k] [expr {$yi + 0.65}] $yf 0.16
+}
+strap w $mf $yf s [expr {$yf + 1.5}]
+strap vdd $mf $yf d [expr {$yf + 3.5}]
+gates z $yf [list $mf]
+v1 [expr {$x0 - 0.54}] [expr {$yi + 4.0}]
+tap vdd [expr {$x0 - 0.54}] [expr {$yi + 4.0}]
+
+# follower sink MB1, diode MB0, vgn bias MB2
+set yb 16.0
+set mb2 [list $x0 1.0 1 0.5]
+set mb0 [list [expr {$x0 + 3.68}] 1.0 2 2]
+set mb1 [list [expr {$x0 + 8.74}] 1.0 16 2]
+place nhv_05_1 [lindex $mb2 0] $yb
+place nhv_4_1_2 [lindex $mb0 0] $yb
+place nhv_32_1_16 [lindex $mb1 0] $yb
+foreach d [list $mb2 $mb0 $mb1] { strap vss $d $yb s [expr {$yb - 0.5}] }
+strap pd $mb2 $yb d [expr {$yb + 0.25}]
+strap ibuf $mb0 $yb d [expr {$yb + 1.0}]
+strap w $mb1 $yb d [expr {$yb + 1.6}]
+gates ibuf $yb [list $mb2 $mb0 $mb1]
+tie p vss [expr {$x0 + 33.0}] [expr {$yb - 0.9}] [expr {$x0 + 33.8}] [expr {$yb + 2.0}] [expr {$yb - 0.5}]
+
+# vdd well: MPD MPS, mirror M1 M2, cascodes M3 M4
+set yp 23.0
+set mpd [list $x0 1.0 1 2]
+set mps [list [expr {$x0 + 4.68}] 1.0 1 2]
+place phv_2_1 [lindex $mpd 0] $yp
+place phv_2_1 [lindex $mps 0] $yp
+strap vdd $mpd $yp s [expr {$yp - 0.5}]
+strap vdd $mps $yp s [expr {$yp - 0.5}]
+strap pd $mpd $yp d [expr {$yp + 0.6}]
+strap vgn $mps $yp d [expr {$yp + 1.4}]
+gates pd $yp [list $mpd $mps]
+
+set ym 27.2
+set m1 [list $x0 0.8 4 5]
+set m2 [list [expr {$x0 + 8.02}] 0.8 4 5]
+place phv_20_08_4 [lindex $m1 0] $ym
+place phv_20_08_4 [lindex $m2 0] $ym
+strap vdd $m1 $ym s [expr {$ym - 0.5}]
+strap vdd $m2 $ym s [expr {$ym - 0.5}]
+strap a1 $m1 $ym d [expr {$ym + 1.5}]
+strap a2 $m2 $ym d [expr {$ym + 3.0}]
+gates g1 $ym [list $m1 $m2]
+
+set yc 34.6
+set m3 [list [expr {$x0 + 1.58}] 0.4 2 5]
+set m4 [list [expr {$x0 + 9.6}] 0.4 2 5]
+place phv_10_04_2 [lindex $m3 0] $yc
+place phv_10_04_2 [lindex $m4 0] $yc
+strap a1 $m3 $yc s [expr {$yc - 0.5}]
+strap a2 $m4 $yc s [expr {$yc - 1.1}]
+strap g1 $m3 $yc d [expr {$yc + 1.5}]
+strap z $m4 $yc d [expr {$yc + 3.0}]
+gates vcp $yc [list $m3 $m4]
+
+set xt [expr {$x0 + 16.0}]
+foreach y [list $yp $ym $yc] {
+    tie n vdd $xt [expr {$y - 0.9}] [expr {$xt + 0.8}] [expr {$y + 2.0}]
+}
+v1 [expr {$xt + 0.4}] [expr {$yp - 0.5}]
+tap vdd [expr {$xt + 0.4}] [expr {$yp - 0.5}]
+vwire m1 [expr {$xt + 0.4}] [expr {$yp - 0.7}] [expr {$yc + 1.8}] 0.4
+rect nwell [expr {$x0 - 0.7}] [expr {$yp - 1.4}] [expr {$xt + 1.4}] [expr {$yc + 5.7}]
+
+# level shift MPF, own well on s1
+set ys 44.5
+set mpf [list $x0 1.0 1 4]
+place phv_4_1 $x0 $ys
+strap s1 $mpf $ys s [expr {$ys - 0.5}]
+strap vss $mpf $ys d [expr {$ys + 2.0}]
+gates itail $ys [list $mpf]
+set xt [expr {$x0 + 4.0}]
+tie n s1 $xt [expr {$ys - 0.9}] [expr {$xt + 0.8}] [expr {$ys + 2.0}] [expr {$ys - 0.5}]
+rect nwell [expr {$x0 - 0.62}] [expr {$ys - 1.4}] [expr {$xt + 1.4}] [expr {$ys + 4.62}]
+
+# cascodes MCP MCN, diode MND
+set yn 52.0
+set mnd [list $x0 0.45 1 2]
+set mcp [list [expr {$x0 + 3.13}] 0.45 1 4]
+set mcn [list [expr {$x0 + 6.26}] 0.45 1 4]
+place nhv_2_045 [lindex $mnd 0] $yn
+place nhv_4_045 [lindex $mcp 0] $yn
+place nhv_4_045 [lindex $mcn 0] $yn
+strap s1 $mnd $yn s [expr {$yn - 0.5}]
+strap cp $mcp $yn s [expr {$yn - 1.1}]
+strap cn $mcn $yn s [expr {$yn - 1.7}]
+strap vgn $mnd $yn d [expr {$yn + 1.0}]
+strap vcp $mcp $yn d [expr {$yn + 2.0}]
+strap z $mcn $yn d [expr {$yn + 3.0}]
+gates vgn $yn [list $mnd $mcp $mcn]
+tie p vss [expr {$x0 + 9.5}] [expr {$yn - 0.9}] [expr {$x0 + 10.3}] [expr {$yn + 3.0}] [expr {$yn + 3.6}]
+
+# input pair, 8 + 8 npn13G2 in common centroid
+# rows abut so the substrate rings are shared
+set ya 67.76
+set yb2 61.5
+set pattern {{p n n p p n n p} {n p p n n p p n}}
+for {set i 0} {$i < 8} {incr i} {
+    set xq [expr {$x0 + 3.35 + 6.3 * $i}]
+    foreach row {0 1} yq [list $ya $yb2] s {1 -1} {
+        place npn13G2 $xq $yq [expr {$row ? 180 : 0}]
+        set side [lindex $pattern $row $i]
+        # base leads of the two rows sit either side of the column
+        set yt [expr {$side eq "p" ? 65.13 : 64.13}]
+        set xl [expr {$xq - $s * 0.55}]
+        vwire m1 $xl [expr {$yq - $s * 1.1}] $yt
+        v1 $xl $yt
+        # collector
+        set yt [expr {$yq + $s * ($side eq "p" ? 2.4 : 3.2)}]
+        vwire m1 $xq [expr {$yq + $s * 1.1}] $yt
+        v1 $xq $yt
+    }
+}
+set xe [expr {$x0 + 3.35 + 6.3 * 7 + 0.75}]
+foreach y {65.13 70.16 59.1} net {p cp cp} { tap $net $xe $y }
+foreach y {64.13 70.96 58.3} net {n cn cn} { tap $net $xe $y }
+tap itail $xe $ya
+tap itail $xe $yb2
+tie p vss [expr {$x0 - 2.6}] 62.0 [expr {$x0 - 1.8}] 64.0 63.0
+
+# R1 along the left edge
+place rppd_05_130 1.0 2.0
+v1 1.25 1.72
+tap vcp 1.25 1.72
+v1 1.25 132.28
+tap g1 1.25 132.28
+
+# bus lines, ports up to the top edge
+set top 133.5
+foreach net $nets {
+    lassign $reach($net) lo hi
+    if {$net in {vdd vss p n z w itail ibuf}} { set hi $top }
+    vwire m3 [bus_x $net] [expr {$lo - 0.2}] $hi
+}
+foreach net {vdd vss p n z w itail ibuf} {
+    set x [bus_x $net]
+    pin $net m3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
+}
+
+# cap_array: dummy ring around 8 x 7 units in common centroid
+# (row r is row 8 - r reversed); one metal5 bottom plate on vss; over
+# every row a topmetal2 line a net, down to topmetal1 spines beside it
+load cap_array -silent
+set pitch 27.0
+set rows {
+    DDDDDDDDDD
+    DABAABACAD
+    DBACAABABD
+    DACABAABAD
+    DABCAACBAD
+    DABAABACAD
+    DBABAACABD
+    DACABAABAD
+    DDDDDDDDDD
+}
+set plate {A z1 B z2 C z3 D vss}
+set line {z1 3.5 z2 9.5 z3 15.5 vss 21.5}
+set spine {z1 -4.0 z2 -10.0 z3 -16.0 vss 275.0}
+set right [expr {9 * $pitch + 25.0}]
+set nrows [llength $rows]
+rect m5 -0.6 -0.6 [expr {$right + 0.6}] [expr {($nrows - 1) * $pitch + 25.6}]
+rect m5 $right -0.6 277.0 [expr {($nrows - 1) * $pitch + 25.6}]
+for {set r 0} {$r < $nrows} {incr r} {
+    set y [expr {$r * $pitch}]
+    set units [lindex $rows $r]
+    set used {}
+    for {set c 0} {$c < 10} {incr c} {
+        set x [expr {$c * $pitch}]
+        place cmim_25 $x $y
+        set net [dict get $plate [string index $units $c]]
+        set yl [expr {$y + [dict get $line $net]}]
+        rect via6 [expr {$x + 10.55}] [expr {$yl - 0.95}] [expr {$x + 14.45}] [expr {$yl + 0.95}]
+        if {$net ni $used} { lappend used $net }
+    }
+    foreach net $used {
+        set yl [expr {$y + [dict get $line $net]}]
+        set xs [dict get $spine $net]
+        hwire m7 $yl [expr {$net eq "vss" ? 0 : $xs - 1.5}] [expr {$net eq "vss" ? $xs + 1.5 : $right}] 2.6
+        rect via6 [expr {$xs - 0.95}] [expr {$yl - 0.95}] [expr {$xs + 0.95}] [expr {$yl + 0.95}]
+    }
+    rect via5 274.0 [expr {$y + 11.5}] 276.0 [expr {$y + 13.5}]
+}
+
+# filter_core: three vdba under the array, a metal4 channel between;
+# vin lowest and out highest in the channel keeps them apart
+load filter_core -silent
+set xv {22.0 112.0 202.0}
+set xa 22.0
+set ya 160.0
+foreach x $xv { place vdba $x 0 }
+place cap_array $xa $ya
+
+set channel {vin 136.0 vss 138.0 w1 140.0 w2 142.0 vdd 144.0 z1 146.0 z2 148.0 z3 150.0 out 152.0}
+proc line_y {net} { return [dict get $::channel $net] }
+proc up {net x {y0 133.0}} {
+    global span
+    set y [line_y $net]
+    vwire m3 $x $y0 $y
+    v3 $x $y
+    lappend span($net) $x
+}
+foreach x $xv i {1 2 3} p {vin w1 w2} w {w1 w2 out} {
+    up vdd [expr {$x + [bus_x vdd]}]
+    up vss [expr {$x + [bus_x vss]}]
+    up out [expr {$x + [bus_x n]}]
+    up z$i [expr {$x + [bus_x z]}]
+    up $p [expr {$x + [bus_x p]}]
+    up $w [expr {$x + [bus_x w]}]
+    foreach net {itail ibuf} port [list it$i ib_buf$i] {
+        set xb [expr {$x + [bus_x $net]}]
+        vwire m3 $xb 133.0 155.0
+        pin $port m3 [expr {$xb - 0.15}] 154.4 [expr {$xb + 0.15}] 155.0
+    }
+}
+
+# vin over out clamp
+set xc 95.0
+set yc 140.0
+place nhv_1_045 $xc $yc
+set xs [strip_x $xc 0.45 0]
+set xd [strip_x $xc 0.45 1]
+set xg [finger_x $xc 0.45 0]
+rect poly [expr {$xg - 0.225}] [expr {$yc + 1.18}] [expr {$xg + 0.225}] [expr {$yc + 1.58}]
+rect pc [expr {$xg - 0.08}] [expr {$yc + 1.30}] [expr {$xg + 0.08}] [expr {$yc + 1.46}]
+v1 $xg [expr {$yc + 1.40}]
+v1 $xd [expr {$yc + 0.5}]
+hwire m2 [expr {$yc + 1.40}] $xg 97.5
+hwire m2 [expr {$yc + 0.5}] $xd 97.5
+vwire m2 97.5 [expr {$yc + 0.5}] [expr {$yc + 1.40}]
+v2 97.5 [expr {$yc + 0.5}]
+up vin 97.5 [expr {$yc + 0.5}]
+v1 $xs [expr {$yc + 0.5}]
+hwire m2 [expr {$yc + 0.5}] $xs 93.5
+v2 93.5 [expr {$yc + 0.5}]
+up out 93.5 [expr {$yc + 0.5}]
+rect psd 99.0 139.5 99.8 141.5
+rect psc 99.22 139.72 99.58 141.28
+rect m1 99.12 139.62 99.68 141.38
+v1 99.4 140.5
+v2 99.4 140.5
+up vss 99.4 140.5
+
+# spines from the channel into the array
+set top [expr {$ya + 8 * $pitch + 25.0}]
+foreach net {z1 z2 z3 vss} {
+    set x [expr {$xa + [dict get $spine $net]}]
+    set y [line_y $net]
+    lappend span($net) $x
+    v4 $x $y
+    rect m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    vwire m6 $x [expr {$y - 1.5}] [expr {$net eq "vss" ? $top : $top - $pitch}] 3.0
+}
+
+foreach {net y} $channel {
+    set xs $span($net)
+    if {$net in {vin vss vdd out}} { lappend xs 2.0 }
+    hwire m4 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.8
+}
+foreach net {vin vss vdd out} {
+    pin $net m4 2.0 [expr {[line_y $net] - 0.4}] 3.0 [expr {[line_y $net] + 0.4}]
+}
+
+select top cell
+gds write $build/filter_core.gds
+quit -noprompt
