@@ -51,7 +51,8 @@ build/netlist/filter_core.spice: spice/filter_core.spice build/netlist/lvs/vdba.
 
 layout-png: build/layout/filter_core.gds
 	$(KLAYOUT_PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
-	  view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); \
+	  view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.set_config("text-visible", "false"); \
+	  view.max_hier(); view.zoom_fit(); \
 	  view.save_image(sys.argv[3], 600, 800)' $< $(LAYER_PROPERTIES) docs/filter_core_layout.png
 
 pytest:
