@@ -1,4 +1,4 @@
-tolvane channel: 75 uA with 20 MHz +/-50 uA modulation, from a supply ramp
+tolvane channel: 75 uA from a supply ramp, the 20 MHz modulation, an overload step and the dark
 .include spice/filter_core.spice
 .include spice/channel.spice
 
@@ -8,9 +8,13 @@ rsup vsup vdd 1
 vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
 
-* photodiode: 75 uA, then a 20 MHz +/-50 uA square with 1 ns edges from 15 us
-ipd iin 0 dc 75u
-imod iin 0 pulse(-50u 50u 15u 1n 1n 24n 50n)
+* photodiode, through the ammeter vph
+* 75 uA settling until 34 us; 34 to 38 us: a 20 MHz +/-50 uA square with 1 ns edges about 75 uA
+* (25 uA plus 80 pulses of 100 uA); 75 uA; 40 to 44 us: 300 uA; 75 uA; from 54 us: dark
+* windows and figures: benches/transient.py
+ipd ph 0 pwl(0 75u 34u 75u 34.001u 25u 38u 25u 38.001u 75u 40u 75u 40.01u 300u 44u 300u 44.01u 75u 54u 75u 54.01u 0)
+imod ph 0 pulse(0 100u 34u 1n 1n 24n 50n 80)
+vph iin ph 0
 cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
@@ -30,25 +34,10 @@ xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
-.save v(out) v(vref) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
+.save v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-tran 2n 35u uic
-meas tran vmax max v(out) from=25u to=35u
-meas tran vmin min v(out) from=25u to=35u
-meas tran vr avg v(vref) from=25u to=35u
-meas tran vrb find v(xdut.xbias.rb_p) at=35u
-meas tran vrbm find v(xdut.xbias.rb_m) at=35u
-meas tran vrep find v(rrep) at=35u
-let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
-let ideal = vr + 2e3 * 75u
-let above = abs(vmax - ideal)
-let below = abs(vmin - ideal)
-let dev = 1e3 * (above + below + abs(above - below)) / 2
-let ripple = 1e3 * (vmax - vmin)
-echo "ib_ua = $&ib"
-if ib > 4 and ib < 20
-  echo "dev_mv = $&dev"
-  echo "ripple_mvpp = $&ripple"
-end
+set filetype=ascii
+tran 10n 57u uic
+write channel.raw v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .endc
 .end

@@ -6,7 +6,9 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
 vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
-ipd iin 0 dc 0
+* dark, then 75 uA from 34 us so that the bench can fit; windows: benches/transient.py
+ipd ph 0 pwl(0 0 34u 0 34.01u 75u)
+vph iin ph 0
 cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
@@ -19,18 +21,10 @@ xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
-.save i(vsup) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
+.save i(vsup) v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-tran 10n 40u uic
-meas tran isup avg i(vsup) from=30u to=40u
-meas tran vrb find v(xdut.xbias.rb_p) at=40u
-meas tran vrbm find v(xdut.xbias.rb_m) at=40u
-meas tran vrep find v(rrep) at=40u
-let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
-let idd = -1e6 * isup
-echo "ib_ua = $&ib"
-if ib > 4 and ib < 20
-  echo "idd_ua = $&idd"
-end
+set filetype=ascii
+tran 10n 37u uic
+write idd.raw i(vsup) v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .endc
 .end

@@ -6,7 +6,9 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
 vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
-ipd iin 0 dc 0
+* dark, then 75 uA from 31 us so that the bench can fit; windows: benches/transient.py
+ipd ph 0 pwl(0 0 31u 0 31.01u 75u)
+vph iin ph 0
 cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
@@ -19,19 +21,10 @@ xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
 xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 
-.save v(out) v(vref) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
+.save v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
-tran 10n 30u uic
-meas tran vo avg v(out) from=28u to=30u
-meas tran vr avg v(vref) from=28u to=30u
-meas tran vrb find v(xdut.xbias.rb_p) at=30u
-meas tran vrbm find v(xdut.xbias.rb_m) at=30u
-meas tran vrep find v(rrep) at=30u
-let ib = 1e6 * (vrb - vrbm) / (vrep / 10u)
-let vos = 1e3 * (vo - vr)
-echo "ib_ua = $&ib"
-if ib > 4 and ib < 20
-  echo "vos_mv = $&vos"
-end
+set filetype=ascii
+tran 10n 34u uic
+write offset.raw v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .endc
 .end

@@ -1,7 +1,7 @@
 tolvane startup: the bias from a 10 us supply ramp, no help
 .include spice/filter_core.spice
 
-* the channel's blocks, with an ammeter between the bias and the dac
+* the channel's blocks and wire loads, with an ammeter between the bias and the dac
 xtia vdd 0 iin vref vin ib_tia iin tia
 xcore vdd 0 vin out it1 it2 it3 ib_buf1 ib_buf2 ib_buf3 filter_core
 xbias vdd 0 iref_out ib_tia ib_buf1 ib_buf2 ib_buf3 bias
@@ -10,12 +10,21 @@ xdac vdd 0 iref t0 t1 t2 t3 it1 it2 it3 dac
 cw_vin vin 0 10f
 cw_iin iin 0 15f
 cw_iref iref 0 20f
+cw_ib_tia ib_tia 0 20f
+cw_ib_buf1 ib_buf1 0 20f
+cw_ib_buf2 ib_buf2 0 20f
+cw_ib_buf3 ib_buf3 0 20f
+cw_it1 it1 0 15f
+cw_it2 it2 0 15f
+cw_it3 it3 0 15f
 
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
 vrefs vrefs 0 pwl(0 0 10u 1.2)
 rref vrefs vref 100
-ipd iin 0 dc 0
+* dark, 75 uA from 33 to 36 us so that the bench can fit, dark again; windows: benches/transient.py
+ipd ph 0 pwl(0 0 33u 0 33.01u 75u 36u 75u 36.01u 0)
+vph iin ph 0
 cpd iin 0 2p
 dpd 0 iin photodiode
 .model photodiode d(is=1e-15 cjo=0)
@@ -31,22 +40,10 @@ xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 btk tk 0 v=temper+273.15
 rtk tk 0 1meg
 
-.save i(vam) v(rrep) v(tk) v(xbias.rb_p) v(xbias.rb_m)
+.save i(vam) i(vph) v(out) v(vref) v(rrep) v(tk) v(xbias.rb_p) v(xbias.rb_m)
 .control
+set filetype=ascii
 tran 10n 40u uic
-meas tran iref find i(vam) at=40u
-meas tran vrb find v(xbias.rb_p) at=40u
-meas tran vrbm find v(xbias.rb_m) at=40u
-meas tran vrep find v(rrep) at=40u
-meas tran tk find v(tk) at=40u
-let rb = vrep / 10u
-let ib = 1e6 * (vrb - vrbm) / rb
-let ideal = 8.617333e-5 * tk * ln(8) / rb
-let ratio = iref / ideal
-echo "ib_ua = $&ib"
-echo "iref_ua = $&iref"
-if ib > 4 and ib < 20
-  echo "ib_ratio = $&ratio"
-end
+write startup.raw i(vam) i(vph) v(out) v(vref) v(rrep) v(tk) v(xbias.rb_p) v(xbias.rb_m)
 .endc
 .end
