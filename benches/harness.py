@@ -246,8 +246,12 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
     saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + list(BIAS_NETS))
     control = [PLAIN_NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
     title = f"tolvane operating point: {state!r}"
-    output = env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
-                                   above=above))
+    try:
+        output = env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
+                                       above=above))
+    except BenchError as err:
+        raise BenchError(f"{state!r} at {env.temp if temp is None else temp:g} C: no operating point by plain "
+                         f"Newton from the settled nets, or a failed analysis: {err}") from None
     if FALLBACKS.search(output):
         raise BenchError(f"{tag}: ngspice left plain Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
     try:
