@@ -12,15 +12,15 @@ ib3 vdd ib_buf3 7.5u
 xcore vdd 0 vin out it1 it2 it3 ib_buf1 ib_buf2 ib_buf3 filter_core
 cadc out 0 2p
 
-* a cold op fails at ff: start Newton near the typical state
-.nodeset v(out)=1.35 v(xcore.w1)=1.35 v(xcore.w2)=1.35 v(it1)=0.7 v(it2)=0.7 v(it3)=0.7
-.nodeset v(xcore.z1)=1.9 v(xcore.z2)=1.9 v(xcore.z3)=1.97
-.nodeset v(xcore.x1.cp)=1.28 v(xcore.x1.cn)=1.28 v(xcore.x1.s1)=1.36 v(xcore.x1.vgn)=2.18
-.nodeset v(xcore.x1.g1)={vdd-0.72} v(xcore.x1.vcp)={vdd-1.05} v(xcore.x1.a1)={vdd-0.27} v(xcore.x1.a2)={vdd-0.27}
-.nodeset v(xcore.x2.cp)=1.28 v(xcore.x2.cn)=1.28 v(xcore.x2.s1)=1.36 v(xcore.x2.vgn)=2.18
-.nodeset v(xcore.x2.g1)={vdd-0.72} v(xcore.x2.vcp)={vdd-1.05} v(xcore.x2.a1)={vdd-0.27} v(xcore.x2.a2)={vdd-0.27}
-.nodeset v(xcore.x3.cp)=1.42 v(xcore.x3.cn)=1.42 v(xcore.x3.s1)=1.36 v(xcore.x3.vgn)=2.18
-.nodeset v(xcore.x3.g1)={vdd-0.72} v(xcore.x3.vcp)={vdd-1.05} v(xcore.x3.a1)={vdd-0.27} v(xcore.x3.a2)={vdd-0.27}
+* a cold op fails: start Newton between the typical and the cold state
+.nodeset v(out)=1.35 v(xcore.w1)=1.35 v(xcore.w2)=1.35 v(it1)=0.65 v(it2)=0.65 v(it3)=0.65
+.nodeset v(xcore.z1)=1.96 v(xcore.z2)=1.96 v(xcore.z3)=2.02
+.nodeset v(xcore.x1.cp)=1.28 v(xcore.x1.cn)=1.28 v(xcore.x1.s1)=1.36 v(xcore.x1.vgn)=2.25
+.nodeset v(xcore.x1.g1)={vdd-0.78} v(xcore.x1.vcp)={vdd-1.12} v(xcore.x1.a1)={vdd-0.27} v(xcore.x1.a2)={vdd-0.27}
+.nodeset v(xcore.x2.cp)=1.28 v(xcore.x2.cn)=1.28 v(xcore.x2.s1)=1.36 v(xcore.x2.vgn)=2.25
+.nodeset v(xcore.x2.g1)={vdd-0.78} v(xcore.x2.vcp)={vdd-1.12} v(xcore.x2.a1)={vdd-0.27} v(xcore.x2.a2)={vdd-0.27}
+.nodeset v(xcore.x3.cp)=1.42 v(xcore.x3.cn)=1.42 v(xcore.x3.s1)=1.36 v(xcore.x3.vgn)=2.25
+.nodeset v(xcore.x3.g1)={vdd-0.78} v(xcore.x3.vcp)={vdd-1.12} v(xcore.x3.a1)={vdd-0.27} v(xcore.x3.a2)={vdd-0.27}
 
 .control
 op

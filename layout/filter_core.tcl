@@ -244,23 +244,24 @@ tap itail $xe $ya
 tap itail $xe $yb2
 tie p vss [expr {$x0 - 2.6}] 62.0 [expr {$x0 - 1.8}] 64.0 63.0
 
-# R1 along the left edge
-place rppd_05_130 1.0 2.0
-v1 1.25 1.72
-tap vcp 1.25 1.72
-v1 1.25 132.28
-tap g1 1.25 132.28
+# R1 along the left edge, folded once: both ends at the bottom
+place rppd_05_65_b1 1.0 2.0
+vwire m1 1.25 1.0 1.8 0.3
+v1 1.25 1.0
+tap vcp 1.25 1.0
+v1 1.93 1.72
+tap g1 1.93 1.72
 
 # bus lines, ports up to the top edge
-set top 133.5
+set vtop 73.0
 foreach net $nets {
     lassign $reach($net) lo hi
-    if {$net in {vdd vss p n z w itail ibuf}} { set hi $top }
+    if {$net in {vdd vss p n z w itail ibuf}} { set hi $vtop }
     vwire m3 [bus_x $net] [expr {$lo - 0.2}] $hi
 }
 foreach net {vdd vss p n z w itail ibuf} {
     set x [bus_x $net]
-    pin $net m3 [expr {$x - 0.15}] [expr {$top - 0.6}] [expr {$x + 0.15}] $top
+    pin $net m3 [expr {$x - 0.15}] [expr {$vtop - 0.6}] [expr {$x + 0.15}] $vtop
 }
 
 # cap_array: dummy ring around 8 x 7 units in common centroid
@@ -312,13 +313,15 @@ for {set r 0} {$r < $nrows} {incr r} {
 load filter_core -silent
 set xv {22.0 112.0 202.0}
 set xa 22.0
-set ya 160.0
+set yl [expr {$vtop + 2.5}]
+set ya [expr {$yl + 24.0}]
 foreach x $xv { place vdba $x 0 }
 place cap_array $xa $ya
 
-set channel {vin 136.0 vss 138.0 w1 140.0 w2 142.0 vdd 144.0 z1 146.0 z2 148.0 z3 150.0 out 152.0}
-proc line_y {net} { return [dict get $::channel $net] }
-proc up {net x {y0 133.0}} {
+set channel {vin 0 vss 2 w1 4 w2 6 vdd 8 z1 10 z2 12 z3 14 out 16}
+proc line_y {net} { return [expr {$::yl + [dict get $::channel $net]}] }
+proc up {net x {y0 ""}} {
+    if {$y0 eq ""} { set y0 [expr {$::vtop - 0.5}] }
     global span
     set y [line_y $net]
     vwire m3 $x $y0 $y
@@ -334,14 +337,14 @@ foreach x $xv i {1 2 3} p {vin w1 w2} w {w1 w2 out} {
     up $w [expr {$x + [bus_x w]}]
     foreach net {itail ibuf} port [list it$i ib_buf$i] {
         set xb [expr {$x + [bus_x $net]}]
-        vwire m3 $xb 133.0 155.0
-        pin $port m3 [expr {$xb - 0.15}] 154.4 [expr {$xb + 0.15}] 155.0
+        vwire m3 $xb [expr {$vtop - 0.5}] [expr {$yl + 19.0}]
+        pin $port m3 [expr {$xb - 0.15}] [expr {$yl + 18.4}] [expr {$xb + 0.15}] [expr {$yl + 19.0}]
     }
 }
 
 # vin over out clamp
 set xc 95.0
-set yc 140.0
+set yc [expr {$yl + 4.0}]
 place nhv_1_045 $xc $yc
 set xs [strip_x $xc 0.45 0]
 set xd [strip_x $xc 0.45 1]
@@ -359,12 +362,12 @@ v1 $xs [expr {$yc + 0.5}]
 hwire m2 [expr {$yc + 0.5}] $xs 93.5
 v2 93.5 [expr {$yc + 0.5}]
 up out 93.5 [expr {$yc + 0.5}]
-rect psd 99.0 139.5 99.8 141.5
-rect psc 99.22 139.72 99.58 141.28
-rect m1 99.12 139.62 99.68 141.38
-v1 99.4 140.5
-v2 99.4 140.5
-up vss 99.4 140.5
+rect psd 99.0 [expr {$yc - 0.5}] 99.8 [expr {$yc + 1.5}]
+rect psc 99.22 [expr {$yc - 0.28}] 99.58 [expr {$yc + 1.28}]
+rect m1 99.12 [expr {$yc - 0.38}] 99.68 [expr {$yc + 1.38}]
+v1 99.4 [expr {$yc + 0.5}]
+v2 99.4 [expr {$yc + 0.5}]
+up vss 99.4 [expr {$yc + 0.5}]
 
 # spines from the channel into the array
 set top [expr {$ya + 8 * $pitch + 25.0}]
@@ -378,10 +381,10 @@ foreach net {z1 z2 z3 vss} {
     vwire m6 $x [expr {$y - 1.5}] [expr {$net eq "vss" ? $top : $top - $pitch}] 3.0
 }
 
-foreach {net y} $channel {
+foreach net [dict keys $channel] {
     set xs $span($net)
     if {$net in {vin vss vdd out}} { lappend xs 2.0 }
-    hwire m4 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.8
+    hwire m4 [line_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.8
 }
 foreach net {vin vss vdd out} {
     pin $net m4 2.0 [expr {[line_y $net] - 0.4}] 3.0 [expr {[line_y $net] + 0.4}]
