@@ -21,7 +21,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C3 w=25u l=25u m=8 model=cap_cmim spi
 C {lab_pin.sym} 500 -30 0 0 {name=l5 sig_type=std_logic lab=z3}
 C {lab_pin.sym} 500 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {8 units} 540 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=Cdum w=25u l=25u m=24 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=Cdum w=25u l=25u m=34 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 750 30 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {dummy ring, both plates at vss} 790 -20 0 0 0.2 0.2 {}
+T {dummy ring of 34 around the 8 x 7 array, both plates at vss} 790 -20 0 0 0.2 0.2 {}

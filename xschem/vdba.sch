@@ -278,17 +278,17 @@ C {lab_pin.sym} 180 -500 0 0 {name=l103 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 220 -500 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 400 -470 0 0 {name=R1
 w=0.5e-6
-l=130e-6
+l=65e-6
 model=rppd
 body=vss
 spiceprefix=X
-b=0
+b=1
 m=1
 }
 C {lab_pin.sym} 400 -500 0 0 {name=l105 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 400 -440 0 0 {name=l106 sig_type=std_logic lab=vcp}
 T {mirror W/L 20/0.8, 16 um2 a device: 0.63 mV input offset sigma (1.33 mV at 10/0.4); diode on the p side} -20 -730 0 0 0.25 0.25 {}
-T {M3/M4 10/0.4 cascodes at the mirror's density; R1 68 k carries I_T/2: vsd(M2) 0.255 (ff) to 0.28 V (ss), vdsat + 95 mV} -20 -705 0 0 0.25 0.25 {}
+T {M3/M4 10/0.4 cascodes at the mirror's density; R1 68 k (65 um folded once) carries I_T/2: vsd(M2) 0.255 (ff) to 0.28 V (ss), vdsat + 95 mV} -20 -705 0 0 0.25 0.25 {}
 T {z top 2.74 V at vdd 3.0 V (alpha -1 %); vcp tracks this mirror's own vsg} -20 -680 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -300 0 0 {name=MB0
 l=1u
