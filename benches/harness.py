@@ -8,14 +8,17 @@ from pathlib import Path
 
 import numpy
 
+from tolvane import measure
 from tolvane.spice import SpiceOutputError, read_plot
 
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_WINDOW_UA = (4.0, 20.0)
 
-TRANSIMPEDANCE_OHM = 2.0e3
 LINEAR_UA = 150.0
 FUNCTION_WINDOW_MV = 30.0
+# rppd at its corners (+/-10 %) and over temperature, with room
+FIT_RANGE_OHM = (1.6e3, 2.4e3)
+FIT_SPAN_UA = 50.0
 OP_WINDOW_MV = 2.0
 
 # nets whose operating point must match the settled transient
@@ -59,9 +62,13 @@ GRID_US = 0.5
 # at 100 ns the ramp stopped at ff with 'timestep too small' in VDBA1's pair
 MAX_STEP_NS = 10
 
-# plain Newton only: no gmin or source stepping, and a zero step deselects the transient fallback
-PLAIN_NEWTON = "optran 1 0 0 0 10u 0"
-FALLBACKS = re.compile(r"(?i)transient op|gmin stepping|source stepping|gmin step|source step")
+# Newton from the settled nets; where it cycles, gmin and then source stepping, both of which end in
+# Newton on the unchanged circuit. Never the transient fallback: a zero step deselects it. The
+# npn13G2 model's quasi-saturation node cycles under plain Newton from about 103 C with hbt_typ
+# and hbt_wcs, from any start.
+NEWTON = "optran 1 1 1 0 10u 0"
+FALLBACKS = re.compile(r"(?i)transient op")
+STEPPING = re.compile(r"(?i)gmin stepping|source stepping")
 
 
 class BenchError(Exception):
@@ -155,13 +162,15 @@ class State:
         self.light_ua = light_ua
         self.settled = {}
         self.solved = {}
+        self.stepped = False
 
     def __repr__(self):
         return f"code {self.code}, {self.light_ua:g} uA"
 
     @property
     def ib_ua(self):
-        rb_p, rb_m, rep = (self.solved[n] for n in BIAS_NETS)
+        """Bias current of the operating point, or of the settled transient before it is solved."""
+        rb_p, rb_m, rep = ((self.solved or self.settled)[n] for n in BIAS_NETS)
         return 1e6 * (rb_p - rb_m) / (rep / 10e-6)
 
     @property
@@ -169,12 +178,12 @@ class State:
         return 1e3 * max(abs(self.solved[n] - self.settled[n]) for n in CHECKED_NETS.values())
 
     @property
-    def function_dev_mv(self):
-        """Settled out against vref + 2.0 kOhm x Iph; None outside the linear range."""
-        if self.light_ua > LINEAR_UA:
-            return None
-        ideal = self.settled["vref"] + TRANSIMPEDANCE_OHM * self.light_ua * 1e-6
-        return 1e3 * (self.settled["out"] - ideal)
+    def linear(self):
+        return self.light_ua <= LINEAR_UA
+
+    @property
+    def above_vref(self):
+        return self.settled["out"] - self.settled["vref"]
 
 
 def segment_ends(states):
@@ -244,16 +253,17 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
     nodesets = [f".nodeset v({net})={value:.9g}" for net, value in sorted(state.settled.items())
                 if net not in ("0", "gnd")]
     saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + list(BIAS_NETS))
-    control = [PLAIN_NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
+    control = [NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
     title = f"tolvane operating point: {state!r}"
     try:
         output = env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
                                        above=above))
     except BenchError as err:
-        raise BenchError(f"{state!r} at {env.temp if temp is None else temp:g} C: no operating point by plain "
+        raise BenchError(f"{state!r} at {env.temp if temp is None else temp:g} C: no operating point by "
                          f"Newton from the settled nets, or a failed analysis: {err}") from None
     if FALLBACKS.search(output):
-        raise BenchError(f"{tag}: ngspice left plain Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
+        raise BenchError(f"{tag}: ngspice left Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
+    state.stepped = state.stepped or bool(STEPPING.search(output))
     try:
         plot = read_plot(env.folder / f"{tag}_op.raw")
     except SpiceOutputError as err:
@@ -262,32 +272,47 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
     return output
 
 
+def fitted_transimpedance(states):
+    """Zt fitted through the origin on the settled linear states: (Zt in Ohm, each state's error in V)."""
+    linear = [s for s in states if s.linear]
+    lights = [s.light_ua * 1e-6 for s in linear]
+    if not lights or max(lights) - min(lights) < FIT_SPAN_UA * 1e-6:
+        raise BenchError("the settled states span less than 50 uA: no transimpedance can be fitted")
+    fit = measure.slope_through_origin(lights, [s.above_vref for s in linear])
+    return fit, [(s, s.above_vref - fit * s.light_ua * 1e-6) for s in linear]
+
+
 def report(name, states):
-    """Print the checks of the states; True when every figure may be printed."""
-    good = True
-    for state in states:
-        dev = state.function_dev_mv
-        if dev is None:
-            print(f"{name}: {state!r}: out {state.settled['out']:.4f} V, above the linear range, not checked",
-                  file=sys.stderr)
-        else:
-            ideal = state.settled["vref"] + TRANSIMPEDANCE_OHM * state.light_ua * 1e-6
-            print(f"{name}: {state!r}: settled out {state.settled['out']:.4f} V against {ideal:.4f} V "
-                  f"(vref + 2.0 kOhm x Iph): {dev:+.2f} mV", file=sys.stderr)
-            good &= abs(dev) <= FUNCTION_WINDOW_MV
-        print(f"{name}: {state!r}: operating point within {state.op_err_mv:.3g} mV of the settled nets, "
-              f"bias {state.ib_ua:.3f} uA", file=sys.stderr)
-        good &= state.op_err_mv <= OP_WINDOW_MV and bias_in_window(state.ib_ua)
-    checked = [abs(s.function_dev_mv) for s in states if s.function_dev_mv is not None]
-    print(f"ib_ua = {min(s.ib_ua for s in states):.4g}")
-    print(f"ib_max_ua = {max(s.ib_ua for s in states):.4g}")
-    print(f"op_err_mv = {max(s.op_err_mv for s in states):.4g}")
-    if checked:
-        print(f"function_dev_mv = {max(checked):.3f}")
+    """Print the checks of the states; True when every figure may be printed.
+
+    Every settled state between 0 and 150 uA lies within 30 mV of vref + Zt x Iph, with Zt fitted
+    by the bench itself; every solved state's operating point lies within 2 mV of its settled nets
+    and its bias within 4 .. 20 uA."""
+    fit, errors = fitted_transimpedance(states)
+    good = FIT_RANGE_OHM[0] <= fit <= FIT_RANGE_OHM[1]
+    for state, error in errors:
+        print(f"{name}: {state!r}: settled out {state.settled['out']:.4f} V, {error * 1e3:+.2f} mV off "
+              f"vref + {fit / 1e3:.4f} kOhm x Iph", file=sys.stderr)
+        good &= abs(error) * 1e3 <= FUNCTION_WINDOW_MV
+    solved = [s for s in states if s.solved]
+    for state in solved:
+        how = "gmin or source stepping, then Newton" if state.stepped else "Newton"
+        print(f"{name}: {state!r}: operating point by {how}, within {state.op_err_mv:.3g} mV of the settled "
+              f"nets", file=sys.stderr)
+        good &= state.op_err_mv <= OP_WINDOW_MV
+    biased = solved or states
+    good &= bias_in_window(*(s.ib_ua for s in biased))
+    print(f"ib_ua = {min(s.ib_ua for s in biased):.4g}")
+    print(f"ib_max_ua = {max(s.ib_ua for s in biased):.4g}")
+    if solved:
+        print(f"op_err_mv = {max(s.op_err_mv for s in solved):.4g}")
+        print(f"op_stepped = {sum(s.stepped for s in solved)}")
+    print(f"fit_kohm = {fit / 1e3:.5g}")
+    print(f"fit_err_mv = {measure.farthest([e for _, e in errors], 0.0) * 1e3:.4g}")
     if not good:
         print(f"{name}: a bias outside 4 .. 20 uA, an operating point more than 2 mV from the settled "
-              f"transient, or out more than 30 mV from vref + 2.0 kOhm x Iph; figures withheld",
-              file=sys.stderr)
+              f"transient, a fitted transimpedance outside 1.6 .. 2.4 kOhm, or out more than 30 mV from "
+              f"vref + Zt x Iph; figures withheld", file=sys.stderr)
     return good
 
 

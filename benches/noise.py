@@ -25,7 +25,7 @@ RPPD_WINDOW = (0.95, 1.05)
 
 def main():
     env = Environment()
-    state = settle(env, "settle", [State(CODE, LIGHT_UA)])[0]
+    dark, state = settle(env, "settle", [State(CODE, 0), State(CODE, LIGHT_UA)])
     analyses = [f"noise v(out) ipd dec 20 {LOW_HZ:g} {SWEEP_HZ:g}", "setplot noise1",
                 "write noise.raw onoise_spectrum",
                 "noise v(rtest) itest dec 1 1e6 1e7", "setplot noise3", "write rppd.raw onoise_spectrum",
@@ -45,7 +45,7 @@ def main():
     print(f"rppd_noise_ratio = {rppd:.4f}")
     print(f"noise: rppd of {resistance:.1f} Ohm gives {rppd:.4f} of its 4kTR noise at 1 MHz", file=sys.stderr)
 
-    if not report("noise", [state]):
+    if not report("noise", [dark, state]):
         return 0
     if not RPPD_WINDOW[0] <= rppd <= RPPD_WINDOW[1]:
         print("noise: rppd resistors are not making their thermal noise; figure withheld", file=sys.stderr)

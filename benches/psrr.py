@@ -13,7 +13,7 @@ AT_HZ = 100e3
 
 def main():
     env = Environment()
-    state = settle(env, "settle", [State(CODE, LIGHT_UA)])[0]
+    dark, state = settle(env, "settle", [State(CODE, 0), State(CODE, LIGHT_UA)])
     analyses = ["ac dec 20 1k 100meg", "write psrr.raw v(out) v(vsup)"]
     solve(env, "psrr", state, analyses, supply_ac="ac 1")
     plot = read(env, "psrr.raw", "ac")
@@ -22,7 +22,7 @@ def main():
     except measure.MeasureError as err:
         raise BenchError(str(err)) from None
 
-    if not report("psrr", [state]):
+    if not report("psrr", [dark, state]):
         return 0
     print(f"psrr_db = {-gain:.3f}")
     return 0

@@ -65,13 +65,14 @@ def loop_gain(env, tag, state, above):
 def main():
     env = Environment()
     above = opened_channel(env)
-    states = settle(env, "settle", [State(CODE, level) for level in LEVELS_UA], dut=DUT, above=above,
-                    extra=PROBE)
+    # 75 uA is settled only for the function check, which needs two levels in the linear range
+    *states, check = settle(env, "settle", [State(CODE, level) for level in LEVELS_UA] + [State(CODE, 75)],
+                            dut=DUT, above=above, extra=PROBE)
     margins = [loop_gain(env, f"loop{state.light_ua:g}", state, above) for state in states]
     for state, (margin, crossing) in zip(states, margins):
         print(f"tia_loop: {state!r}: phase margin {margin:.2f} deg at {crossing / 1e6:.3f} MHz", file=sys.stderr)
 
-    if not report("tia_loop", states):
+    if not report("tia_loop", states + [check]):
         return 0
     margin, crossing = min(margins)
     print(f"pm_dark_deg = {margins[0][0]:.3f}")

@@ -70,6 +70,15 @@ def test_thd_of_known_harmonics():
     assert measure.thd_dbc(t, y, 200e3, 4, samples_per_period=1024) == pytest.approx(-26.02, abs=0.1)
 
 
+def test_harmonics_give_mean_and_peak_amplitudes():
+    t, y = sine_record(200e3, {2: 3e-3})
+    mean, amplitudes = measure.harmonics(t, y, 200e3, 4, samples_per_period=1024)
+    assert mean == pytest.approx(1.2, abs=1e-6)
+    assert amplitudes[0] == pytest.approx(0.1, rel=1e-3)
+    assert amplitudes[1] == pytest.approx(3e-3, rel=1e-2)
+    assert amplitudes[2] == pytest.approx(0.0, abs=1e-5)
+
+
 def test_thd_needs_the_whole_record():
     t, y = sine_record(200e3, {3: 1e-3}, periods=2)
     with pytest.raises(measure.MeasureError):

@@ -69,8 +69,7 @@ def gain_error_db(freqs, h, at_hz, fc_hz=2.0e6, order=3):
     return gain_at_db(freqs, h, at_hz) - butterworth_db(at_hz, fc_hz, order)
 
 
-def thd_dbc(time, signal, f0_hz, periods, harmonics=9, samples_per_period=256):
-    """THD of the last whole periods of a transient, resampled on a uniform grid."""
+def _last_periods(time, signal, f0_hz, periods, samples_per_period):
     t = _check_axis(time, "time")
     y = numpy.asarray(signal, dtype=float)
     if len(y) != len(t):
@@ -80,12 +79,24 @@ def thd_dbc(time, signal, f0_hz, periods, harmonics=9, samples_per_period=256):
         raise MeasureError(f"the record is {t[-1] - t[0]:g} s, {periods} periods need {span:g} s")
     n = periods * samples_per_period
     grid = t[-1] - span + numpy.arange(n) * span / n
-    uniform = numpy.interp(grid, t, y)
-    spectrum = numpy.abs(numpy.fft.rfft(uniform - uniform.mean()))
-    fundamental = spectrum[periods]
+    return numpy.interp(grid, t, y)
+
+
+def harmonics(time, signal, f0_hz, periods, count=9, samples_per_period=256):
+    """Mean and peak amplitudes of the fundamental and its harmonics up to count, over the last
+    whole periods of a transient, resampled on a uniform grid."""
+    uniform = _last_periods(time, signal, f0_hz, periods, samples_per_period)
+    spectrum = 2 * numpy.abs(numpy.fft.rfft(uniform - uniform.mean())) / len(uniform)
+    amplitudes = [float(spectrum[k * periods]) for k in range(1, count + 1) if k * periods < len(spectrum)]
+    return float(uniform.mean()), amplitudes
+
+
+def thd_dbc(time, signal, f0_hz, periods, harmonics_count=9, samples_per_period=256):
+    """THD of the last whole periods of a transient."""
+    _, amplitudes = harmonics(time, signal, f0_hz, periods, harmonics_count, samples_per_period)
+    fundamental, rest = amplitudes[0], amplitudes[1:]
     if fundamental <= 0:
         raise MeasureError("no fundamental")
-    rest = [spectrum[k * periods] for k in range(2, harmonics + 1) if k * periods < len(spectrum)]
     return float(10 * math.log10(sum(a * a for a in rest) / fundamental ** 2))
 
 
