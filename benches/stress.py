@@ -21,13 +21,14 @@ REFERENCE = "pwl(0 0 10u 1.2)"
 CODE = 7
 CHECKED = ["v(out)", "v(vref)", "i(vph)", "v(rrep)", "v(xdut.xbias.rb_p)", "v(xdut.xbias.rb_m)"]
 
-# photocurrent through the ammeter vph, with the windows that the function check reads
-DARK = dict(light="pwl(0 0 32u 0 32.01u 150u 36u 150u 36.01u 300u 40u 300u 40.01u 0)", stop="45u",
+# photocurrent through the ammeter vph, with the windows that the function check reads; the
+# window after an overload ends 10 us after it, the time that the overload_recovery row allows
+DARK = dict(light="pwl(0 0 32u 0 32.01u 150u 36u 150u 36.01u 300u 40u 300u 40.01u 0)", stop="50u",
             levels=[Window("dark", 30e-6, 32e-6), Window("150 uA", 35e-6, 36e-6),
-                    Window("dark after 300 uA", 44e-6, 45e-6)],
+                    Window("dark after 300 uA", 49e-6, 50e-6)],
             overloads=[(36e-6, 40e-6)])
-LIGHT = dict(light="pwl(0 300u 25u 300u 25.01u 150u)", stop="30u",
-             levels=[Window("150 uA after a ramp under 300 uA", 29e-6, 30e-6)],
+LIGHT = dict(light="pwl(0 300u 25u 300u 25.01u 150u)", stop="35u",
+             levels=[Window("150 uA after a ramp under 300 uA", 34e-6, 35e-6)],
              overloads=[(10e-6, 25e-6)])
 
 
