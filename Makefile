@@ -84,7 +84,7 @@ vdba1_mismatch: netlists | build/studies
 
 trim_yield: netlists | build/studies
 	set -o pipefail; { status=0; for corner in tt ss ff; do \
-	  signoff sim signoff/tolvane.toml trim --corner $$corner --samples 20 --at temp=27 || status=1; \
+	  signoff sim studies/trim_yield.toml trim --corner $$corner --samples 20 --at temp=27 -j 4 || status=1; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
 CROSSING_BENCHES := vdba1_offset startup tia_loop channel dc vce

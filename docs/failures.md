@@ -15,6 +15,12 @@ Each entry is a failure met while designing, its cause and the fix that went int
   to 1.2 pF, crossover near 8.4 MHz.
 - A 38 uA output sink put the TIA at 51.6 uA, over its 50 uA budget. Fix: the sink cut to 36 uA.
 
+- The TIA rejected nothing at 20 MHz in the dark (+0.36 dB): its Rf Cf pole (9.4 MHz) lies above
+  its loop crossover (8.4 MHz), and the channel reached only 44.1 to 48.5 dB at 20 MHz. Fix: a passive
+  pole after the op-amp, inside the feedback's reach only at DC: rppd Ro 10 kOhm (five times the
+  op-amp's open-loop output impedance, so the loop hardly sees Co) and cap_cmim Co 3.1 pF, about
+  5 MHz with VDBA1's input. The channel reaches about 60 dB (trim bench).
+
 ## bias
 
 - The cascode-gate diode MB at 0.5/10 was far too weak (VSG 2.6 V): the cascodes went into triode and
@@ -39,40 +45,91 @@ Each entry is a failure met while designing, its cause and the fix that went int
 - An ss operating point converged to a false 53 mA solution: gmin stepping drove the isolbox's
   internal node to -9.5 V. Seen in block benches only; the channel benches start from a ramp.
 - The follower at L = 0.8 um (to raise beta to 0.986) fell to 0.97 mS at ff. Kept L = 0.45 um, beta 0.975.
+- The base-collector p-n clamps (npn13G2 with base tied to emitter, almost no bias) stopped Newton
+  for good: VBIC's junction limiting on their internal nodes cycled, and ngspice's node report leaves
+  internal nodes out. Fix: the clamps removed from every VDBA; one sg13_hv_nmos diode from vin to out
+  in the filter core clamps VDBA1 alone, which is the only stage that R7 needs.
+- The mirror M1/M2 sat in triode at tt (80 mV across against 142 mV saturation), because its
+  cascodes ran at 2.5 times its current density. Fix: cascodes at the mirror's density (10/0.4) and
+  R1 from 66 to 130 um. The mirror then has 0.22 V (ff) to 0.26 V (ss) across it (block run, ideal
+  10 uA tail).
+- With the level-shift pmos MPF's bulk moved from z to its own source (its n-well off the z node),
+  the pair's VCE fell to 0.21 V at ff: the wide 20/0.4 device ran in weak inversion with too little
+  VSG. Fix: MPF 4/1, VCE 0.41 V (ff) to 0.72 V (ss), flat over the input level.
+- VDBA1 alone gave an input offset of 1.94 mV (1 sigma) at tt, half of it from the mirror: 1.33 mV
+  from MOS mismatch with 10/0.4 devices, 1.27 mV from the npn pair (30 fixed seeds each, block run).
+  Fix: mirror 20/0.8 (16 um2 a device), MOS part 0.63 mV. The pair's part stays; VDBA1 is now
+  1.53 mV (tt) and 1.89 mV (ff), over the 3.9 / 4.9 mV (3 sigma) the budget gives it
+  (make vdba1_mismatch, recorded in docs/studies.md).
+- The VDBA1-alone offset deck's cold operating point failed for 1 to 2 of 30 mismatch draws.
+  Fix: nodesets near the typical state.
 
 ## channel
 
 - With the first follower bias (5, 5 and 30 uA mirrored 1:8 in each VDBA) the followers would have
   drawn 40, 40 and 240 uA. The VDBA's 1:8 mirror was sized after the bias outputs were. Fix: the bias
   outputs for the followers cut to 1.75, 1.75 and 7.5 uA (narrower output devices).
-- The channel's DC operating point does not converge in ngspice at the typical corner: Newton,
-  gmin stepping, source stepping and the transient operating point all fail, even from nodesets
-  taken from a settled transient on every net. Reduced cases converge: the filter core with ideal
-  bias currents, the bias feeding either the DAC or the follower biases but not both, or any case
-  with a 100 MOhm leak on z1. The three integrating nodes in nested loops leave the DC problem
-  ill-conditioned. The cause in the circuit is not found. Every bench that can start from a supply
-  ramp (channel, dc, offset, thd, psrr, idd, startup, vce) now runs as a transient, the trim bench
-  measures the response with photocurrent tones in a transient, and the TIA loop is opened with
-  VDBA1 alone as its load. Noise still needs the operating point and gives no figure (listed in
-  signoff/pending).
+- The channel's DC operating point did not converge in ngspice at any corner (Newton, gmin and
+  source stepping, the transient fallback), even from nodesets on every net of a settled transient,
+  so the first benches ran as transients. The cause was the VDBAs' npn13G2 p-n clamps (see vdba).
+  Without them Newton converges from the nodes of a settle transient at every corner; the AC
+  benches take their operating point so (benches/harness.py) and check it within 2 mV of the settled
+  transient. A cold start still fails.
+- At 105 C with the tt and ss models (hbt_typ, hbt_wcs) Newton cycles in the npn13G2 model itself:
+  a single device with forced terminals fails from about 103 C for most VBE and VBC near zero
+  (hbt_typ), and for almost every bias with hbt_wcs, while 100 C converges. In a scratch copy of the
+  model, zeroing the quasi-saturation parameters rci or gamm made it converge; rshunt, gmin, itl1,
+  vntol, pivtol and selft did not. gmin and source stepping rescued one state of the channel and not
+  the next. The trim bench measures such states from a transient with small photocurrent tones.
+- Settle transient at ff: a 100 ns maximum step stopped the supply ramp with 'timestep too small' in
+  VDBA1's pair at 8 us. Fix: 10 ns maximum step.
+- Noise band: `noise ... dec 20 100 2e6` ends at 1.995 MHz, so the 2 MHz band fell outside the
+  sweep. Fix: sweep to 4 MHz, integrate to 2 MHz.
+- A function check against vref + 2.0 kOhm x Iph withheld correct figures at ff and -40 C: rppd at
+  bcs and -40 C gives 1.785 kOhm, 31.9 mV low at 150 uA. Fix: each bench fits its own
+  transimpedance through the origin and checks its levels against that fit within 30 mV.
 - ngspice's transient operating point with supply ramping (optran, last field non-zero) drops
-  independent current sources, so it returns the dark state with a photocurrent present. It is not
-  used.
+  independent current sources, so it returns the dark state with a photocurrent present. No bench
+  uses the transient operating point.
 - THD at ss (-40 C, 3.0 V, wcs) is -38.2 dBc against the -40 dBc row; -50.5 dBc at tt. A run at ss
   that wrote the inner nodes put the TIA output at -63 dBc and w1 at -39 dBc, so the distortion
   comes from VDBA1. Lengthening the mirror's cascode-bias resistor (more VSD on the mirror device)
   changed nothing. The likely cause is the bipolar pair's input range at -40 C: VDBA1's input carries
-  about 20 mV at 200 kHz and 100 mV peak out, near the pair's +/-V_T range. Not fixed yet.
+  about 20 mV at 200 kHz and 100 mV peak out, near the pair's +/-V_T range. The bench itself was
+  wrong: it ran at code 7 with a 50 uA tone, 108.7 mV peak at ss's high rppd. Fix: the bench runs
+  the code search at 27 C, sets the tone from the transimpedance it fits and withholds the figure
+  when the fundamental is more than 2 % off 100 mV. At ss (code 13, 99.8 mV) it reads -47.1 dBc.
 - At ss the channel sits near out = 0.37 V from 10 to 16 us after the supply ramp and settles only
   by about 25 us. The benches that step or modulate after the ramp now wait until 25 to 30 us.
 - The TIA loop bench's operating point (TIA, bias, DAC and VDBA1 as a follower with its capacitor)
-  converges or not from one netlist edit to the next: it converged at every corner with the first
-  capacitor array and failed at ss and ff after the array lost its fractional cells. A 1 GOhm aid
-  from z1 to 2.0 V brought ss back; ff still fails.
+  converged or not from one netlist edit to the next, and a 1 GOhm aid from z1 to 2.0 V left ff
+  without a figure. Cause: the p-n clamps (see vdba). The bench now opens the loop inside the whole
+  channel and takes its operating point from a settle transient.
 - The first transient trim bench read the cutoff at 1.2 MHz at tt: its 3 uA tones near the cutoff
   and its 50 uA tone at 20 MHz drove VDBA1's input past its +/-V_T range and compressed gm. With
   0.3 uA tones and a 3 uA tone at 20 MHz the same run reads about 1.95 MHz. The same compression
-  happens in use: the specification's +/-50 uA line-rate modulation puts about 55 mV at 20 MHz on
-  VDBA1's input (the TIA gives little rejection there), so the filter's small-signal cutoff drops
-  while the modulation is on. The DC level at out stays within 3.7 mV at tt (channel bench). Not
-  fixed.
+  happens in use: the specification's +/-50 uA line-rate modulation put about 55 mV at 20 MHz on
+  VDBA1's input (the TIA gave no rejection there), so the filter's small-signal cutoff dropped
+  while the modulation was on, and out's mean moved 3.3 mV at 20 MHz. Fix: the TIA's output pole
+  (rppd Ro 10 kOhm, cap_cmim Co 3.1 pF, 5 MHz), so the TIA gives 12.6 dB (dark) to 18 dB (75 uA)
+  at 20 MHz; the mean moves 0.51 mV at tt and 0.96 mV at ss (row modulation_shift, limit 1.0 mV).
+
+## filter_core layout
+
+- The pair's p and n shorted in the first LVS: both rows' base leads ran on metal1 down the same
+  column through the shared channel. Fix: leads 0.55 um either side of the column.
+- The last pair column's base was left open: the base tracks ended at that column's centre, short
+  of its offset lead. Fix: tracks run 0.75 um past it.
+- a1 and a2 shorted to vdd: each pmos well tie had its own metal2 stub, and one ran at the height of
+  M3's source strap. Fix: only the lowest tie goes to the bus, the ties are joined in metal1.
+- Every it and ib_buf port shorted together: a loop in the capacitor array section reused the net
+  list variable of the top cell. Fix: renamed.
+- Every port open after the channel was made relative: the metal4 lines were drawn at the offsets.
+  Fix: drawn at the absolute heights.
+- DRC nmosi.b: the p+ tie inside the isolbox was 1.05 um inside the buried layer (1.24 needed).
+  Fix: tie moved.
+- With R1 folded, the core's cutoff bench found no operating point at ss on the extraction (Newton,
+  gmin, source stepping and the transient fallback all failed), though the schematic converged.
+  Cause not found (the extracted npn13G2 carry no selft=0). Fix: nodesets between the typical and
+  cold states.
+
