@@ -37,6 +37,7 @@ xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
 .save v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
 set filetype=ascii
+* 2 ns and 1 ns steps moved mod_shift by at most 0.04 mV at tt and ss, at three to five times the time
 tran 10n 57u uic
 write channel.raw v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .endc
