@@ -242,3 +242,35 @@ def test_window_may_end_on_a_rounded_last_time_point():
     assert measure.window_mean(t, 2 + 0 * t, 75e-6, 76e-6) == pytest.approx(2.0)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(t, 2 + 0 * t, 75e-6, 76.001e-6)
+
+
+def test_tone_phasors_of_two_tones_on_a_drift():
+    t = numpy.linspace(3e-6, 14e-6, 22001)
+    y = (1.2 + 0.01 * (t - 3e-6) / 1e-5 + 2e-3 * numpy.cos(2 * math.pi * 1e5 * t + 0.7)
+         + 5e-6 * numpy.sin(2 * math.pi * 2e7 * t))
+    p = measure.tone_phasors(t, y, 4e-6, 14e-6, [1e5, 2e7, 1.95e7])
+    assert abs(p[0]) == pytest.approx(2e-3, rel=1e-4)
+    assert numpy.angle(p[0]) == pytest.approx(0.7, abs=1e-3)
+    assert abs(p[1]) == pytest.approx(5e-6, rel=1e-3)
+    assert numpy.angle(p[1]) == pytest.approx(-math.pi / 2, abs=1e-3)
+    assert abs(p[2]) < 1e-9
+
+
+@pytest.mark.parametrize("freqs,start,stop", [([1.5e5], 4e-6, 14e-6), ([1e5, 1e5], 4e-6, 14e-6),
+                                              ([1e5], 4e-6, 16e-6), ([-1e5], 4e-6, 14e-6)])
+def test_tone_phasors_need_whole_periods_inside_the_record(freqs, start, stop):
+    t = numpy.linspace(3e-6, 14e-6, 1101)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(t, numpy.sin(2 * math.pi * 1e5 * t), start, stop, freqs)
+
+
+def test_tone_phasors_of_a_garbled_record_fail():
+    t = numpy.linspace(0, 1e-5, 1001)
+    y = numpy.cos(2 * math.pi * 1e6 * t)
+    y[500] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(t, y, 0, 1e-5, [1e6])
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(t, y[:20], 0, 1e-5, [1e6])
+    with pytest.raises(measure.MeasureError):
+        measure.tone_phasors(t[::200], numpy.cos(2 * math.pi * 1e6 * t[::200]), 0, 1e-5, [1e6])

@@ -250,3 +250,25 @@ def settle_time(time, signal, start, stop, final, tolerance):
     edge = final + tolerance if yw[k] > final else final - tolerance
     crossing = tw[k] + (edge - yw[k]) * (tw[k + 1] - tw[k]) / (yw[k + 1] - yw[k])
     return float(crossing - start)
+
+
+def tone_phasors(time, signal, start, stop, freqs):
+    """Complex amplitude P of each tone in [start, stop], the window a whole number of periods of
+    every tone: the signal's part at f is Re(P exp(j 2 pi f t)). Least squares on the samples, with
+    a constant and a straight line beside the tones so that a slow drift stays out of them."""
+    t, y = _record(time, signal)
+    freqs = numpy.asarray(freqs, dtype=float)
+    if not len(freqs) or numpy.any(freqs <= 0) or len(set(freqs)) != len(freqs):
+        raise MeasureError("tones: none, one not above zero, or one given twice")
+    for f in freqs:
+        _whole_periods(start, stop, 1 / f)
+    tw, yw = _window(t, y, start, stop)
+    samples = len(tw) - 2
+    if samples < 4 * stop * freqs.max() - 4 * start * freqs.max():
+        raise MeasureError(f"{samples} samples in the window: fewer than four a period of {freqs.max():g} Hz")
+    phase = 2 * math.pi * numpy.outer(tw - start, freqs)
+    centre = (tw - (start + stop) / 2) / (stop - start)
+    columns = numpy.column_stack([numpy.ones_like(tw), centre, numpy.cos(phase), numpy.sin(phase)])
+    coeffs = numpy.linalg.lstsq(columns, yw, rcond=None)[0]
+    cosine, sine = coeffs[2:2 + len(freqs)], coeffs[2 + len(freqs):]
+    return (cosine - 1j * sine) * numpy.exp(-2j * math.pi * freqs * start)
