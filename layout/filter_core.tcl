@@ -342,32 +342,41 @@ foreach x $xv i {1 2 3} p {vin w1 w2} w {w1 w2 out} {
     }
 }
 
-# vin over out clamp
-set xc 95.0
-set yc [expr {$yl + 4.0}]
-place nhv_1_045 $xc $yc
-set xs [strip_x $xc 0.45 0]
-set xd [strip_x $xc 0.45 1]
-set xg [finger_x $xc 0.45 0]
-rect poly [expr {$xg - 0.225}] [expr {$yc + 1.18}] [expr {$xg + 0.225}] [expr {$yc + 1.58}]
-rect pc [expr {$xg - 0.08}] [expr {$yc + 1.30}] [expr {$xg + 0.08}] [expr {$yc + 1.46}]
-v1 $xg [expr {$yc + 1.40}]
-v1 $xd [expr {$yc + 0.5}]
-hwire m2 [expr {$yc + 1.40}] $xg 97.5
-hwire m2 [expr {$yc + 0.5}] $xd 97.5
-vwire m2 97.5 [expr {$yc + 0.5}] [expr {$yc + 1.40}]
-v2 97.5 [expr {$yc + 0.5}]
-up vin 97.5 [expr {$yc + 0.5}]
-v1 $xs [expr {$yc + 0.5}]
-hwire m2 [expr {$yc + 0.5}] $xs 93.5
-v2 93.5 [expr {$yc + 0.5}]
-up out 93.5 [expr {$yc + 0.5}]
-rect psd 99.0 [expr {$yc - 0.5}] 99.8 [expr {$yc + 1.5}]
-rect psc 99.22 [expr {$yc - 0.28}] 99.58 [expr {$yc + 1.28}]
-rect m1 99.12 [expr {$yc - 0.38}] 99.68 [expr {$yc + 1.38}]
-v1 99.4 [expr {$yc + 0.5}]
-v2 99.4 [expr {$yc + 0.5}]
-up vss 99.4 [expr {$yc + 0.5}]
+# clamps to out: a 4/0.45 nmos diode from each of vin, w1 and w2, its body tie beside it
+proc clamp {xc anode} {
+    set yc [expr {$::yl + 4.0}]
+    place nhv_4_045 $xc $yc
+    set xs [strip_x $xc 0.45 0]
+    set xd [strip_x $xc 0.45 1]
+    set xg [finger_x $xc 0.45 0]
+    set xa [expr {$xc + 2.5}]
+    set xo [expr {$xc - 1.5}]
+    set xt [expr {$xc + 4.4}]
+    set yg [expr {$yc + 4.40}]
+    set ym [expr {$yc + 0.5}]
+    rect poly [expr {$xg - 0.225}] [expr {$yc + 4.18}] [expr {$xg + 0.225}] [expr {$yc + 4.58}]
+    rect pc [expr {$xg - 0.08}] [expr {$yc + 4.32}] [expr {$xg + 0.08}] [expr {$yc + 4.48}]
+    v1 $xg $yg
+    v1 $xd $ym
+    hwire m2 $yg $xg $xa
+    hwire m2 $ym $xd $xa
+    vwire m2 $xa $ym $yg
+    v2 $xa $yg
+    up $anode $xa $yg
+    v1 $xs $ym
+    hwire m2 $ym $xs $xo
+    v2 $xo $ym
+    up out $xo $ym
+    rect psd [expr {$xt - 0.4}] [expr {$yc - 0.5}] [expr {$xt + 0.4}] [expr {$yc + 1.5}]
+    rect psc [expr {$xt - 0.18}] [expr {$yc - 0.28}] [expr {$xt + 0.18}] [expr {$yc + 1.28}]
+    rect m1 [expr {$xt - 0.28}] [expr {$yc - 0.38}] [expr {$xt + 0.28}] [expr {$yc + 1.38}]
+    v1 $xt $ym
+    v2 $xt $ym
+    up vss $xt $ym
+}
+clamp 95.0 vin
+clamp 185.0 w1
+clamp 275.0 w2
 
 # spines from the channel into the array
 set top [expr {$ya + 8 * $pitch + 25.0}]

@@ -10,7 +10,6 @@ import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 devices = {
     "nhv_4_045": ("nmosHV", {"w": "4u", "l": "0.45u", "ng": "1"}),
     "nhv_2_045": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
-    "nhv_1_045": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": "1"}),
     "nhv_100_045_20": ("nmosHV", {"w": "100u", "l": "0.45u", "ng": "20"}),
     "nhv_4_1_2": ("nmosHV", {"w": "4u", "l": "1u", "ng": "2"}),
     "nhv_32_1_16": ("nmosHV", {"w": "32u", "l": "1u", "ng": "16"}),
