@@ -45,9 +45,9 @@ build/netlist/lvs/vdba.spice: xschem/vdba.sch xschem/vdba.sym
 	  >build/netlist/lvs/vdba.log 2>&1 || { cat build/netlist/lvs/vdba.log; exit 1; }
 	@grep -qi '^\.subckt vdba ' $@ || { echo "$@: no .subckt vdba"; exit 1; }
 
-# the core as drawn: no estimated wire loads
+# the drawn core's schematic: the level and the leaf cells it holds
 build/netlist/filter_core.spice: spice/filter_core.spice build/netlist/lvs/vdba.spice build/netlist/cap_array.spice
-	{ grep -v '^cw_' $<; cat build/netlist/lvs/vdba.spice build/netlist/cap_array.spice; } >$@
+	cat $^ >$@
 
 layout-png: build/layout/filter_core.gds
 	$(KLAYOUT_PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
@@ -62,16 +62,20 @@ pytest:
 channel: netlists
 	signoff sim signoff/tolvane.toml channel --corner tt
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/filter_core.toml
 	signoff run signoff/tolvane.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# the tests of the README: Python tests, then the whole sign-off, then what stands open
-test: netlists
+# the tests of the README: Python tests, then the whole sign-off of both configurations, then what
+# stands open
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tolvane.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run signoff/filter_core.toml; core=$$?; \
+	signoff run signoff/tolvane.toml; status=$$?; \
+	$(MAKE) --no-print-directory pending; test $$core = 0 && test $$status = 0
 
 # records outside CI: each prints its figures and keeps its log in build/studies
 build/studies:

@@ -1,5 +1,4 @@
 tolvane channel: 75 uA from a supply ramp, the 20 MHz modulation, an overload step and the dark
-.include spice/filter_core.spice
 .include spice/channel.spice
 
 * supply and host reference ramp together, through their source impedances

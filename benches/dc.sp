@@ -1,5 +1,4 @@
 tolvane dc: transfer from photocurrent to out, 0 to 150 uA in 10 uA steps
-.include spice/filter_core.spice
 .include spice/channel.spice
 
 vsup vsup 0 pwl(0 0 10u {vdd})

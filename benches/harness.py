@@ -117,7 +117,8 @@ def unconverged(output):
 
 
 def levels_above():
-    return "\n".join((ROOT / "spice" / name).read_text() for name in ("filter_core.spice", "channel.spice"))
+    """The SPICE level above the cells; filter_core is a cell of its own since it was drawn."""
+    return (ROOT / "spice" / "channel.spice").read_text()
 
 
 def trim_levels(code, level="{vdd}"):
@@ -300,10 +301,9 @@ def report(name, states):
         print(f"{name}: {state!r}: operating point by {how}, within {state.op_err_mv:.3g} mV of the settled "
               f"nets", file=sys.stderr)
         good &= state.op_err_mv <= OP_WINDOW_MV
-    biased = solved or states
-    good &= bias_in_window(*(s.ib_ua for s in biased))
-    print(f"ib_ua = {min(s.ib_ua for s in biased):.4g}")
-    print(f"ib_max_ua = {max(s.ib_ua for s in biased):.4g}")
+    good &= bias_in_window(*(s.ib_ua for s in states))
+    print(f"ib_ua = {min(s.ib_ua for s in states):.4g}")
+    print(f"ib_max_ua = {max(s.ib_ua for s in states):.4g}")
     if solved:
         print(f"op_err_mv = {max(s.op_err_mv for s in solved):.4g}")
         print(f"op_stepped = {sum(s.stepped for s in solved)}")

@@ -1,5 +1,4 @@
 tolvane idd: supply current, dark, settled after a ramp
-.include spice/filter_core.spice
 .include spice/channel.spice
 
 vsup vsup 0 pwl(0 0 10u {vdd})

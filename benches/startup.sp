@@ -1,5 +1,4 @@
 tolvane startup: the bias from a 10 us supply ramp, no help
-.include spice/filter_core.spice
 
 * the channel's blocks and wire loads, with an ammeter between the bias and the dac
 xtia vdd 0 iin vref vin ib_tia iin tia

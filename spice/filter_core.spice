@@ -1,4 +1,5 @@
-* three vdba stages with every n on out, and the 4:2:1 capacitor array
+* three vdba stages with every n on out, and the 4:2:1 capacitor array; drawn by layout/filter_core.tcl,
+* so its wiring comes from the extraction
 .subckt filter_core vdd vss vin out it1 it2 it3 ib_buf1 ib_buf2 ib_buf3
 x1 vdd vss vin out z1 w1 it1 ib_buf1 vdba
 x2 vdd vss w1 out z2 w2 it2 ib_buf2 vdba
@@ -12,14 +13,4 @@ xclamp vin vin out vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xclamp1 w1 w1 out vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xclamp2 w2 w2 out vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 
-* estimated wire loads, 0.1 fF/um of metal 2 over substrate
-cw_z1 z1 vss 8f
-cw_z2 z2 vss 6f
-cw_z3 z3 vss 5f
-cw_w1 w1 vss 5f
-cw_w2 w2 vss 5f
-cw_out out vss 25f
-cw_vin vin vss 10f
-* vin and out are routed apart; coupling where they cross once
-cw_cross vin out 0.2f
 .ends filter_core
