@@ -9,19 +9,25 @@ level at `out`. The VDBA transconductance comes from a dVBE/R bias cell, so gm a
 one rppd resistor and not the thermal voltage; a 4-bit current DAC trims the cutoff per die.
 
 ```
-            vdd (3.0..3.6 V)                                         trim[3:0]
-             |                                                          |
-  PD: Iph  +-+--------+ vin  +--------+ w1 +--------+ w2 +--------+      |   out
-  ||2 pF --| tia      |----->|p vdba1 |--->|p vdba2 |--->|p vdba3 |------+--> monitor ADC (2 pF)
-  iin      | Rf 2k    |      |n   z1  |    |n   z2  |    |n   z3  |      |
-  vref  -->| || Cf    |  +-->|    |   | +->|    |   | +->|    |   |      |
-           +----------+  |   +----|---+ |  +----|---+ |  +----|---+      |
-                         |     C1 = 4u  |    C2 = 2u  |    C3 = 1u       |
-                         +--------------+-------------+------------------+  every n on out
+            vdd (3.0..3.6 V)                                               trim[3:0]
+             |                                                                |
+  PD: Iph  +-+--------------+ vin  +--------+ w1 +--------+ w2 +--------+      |   out
+  ||2 pF --| tia            |----->|p vdba1 |--->|p vdba2 |--->|p vdba3 |------+--> monitor ADC (2 pF)
+  iin      | Rf 2k || Cf    |      |n   z1  |    |n   z2  |    |n   z3  |      |
+  vref  -->| Ro 10k, Co 3.1p|  +-->|    |   | +->|    |   | +->|    |   |      |
+           +----------------+  |   +----|---+ |  +----|---+ |  +----|---+      |
+                               |     C1 = 32u |    C2 = 16u |    C3 = 8u       |
+                               +--------------+-------------+------------------+  every n on out
+  filter_core (drawn): the three VDBAs, the capacitor array and nmos clamps from vin, w1 and w2 to out
   bias: dVBE/R core (4 against 32 npn13G2, rppd R_B) with start-up
-        --> dac (4 bit, 0.72 + 0.04 x code of I0) --> three equal VDBA tail currents
+        --> dac (4 bit, 0.692 + 0.044 x code of I0) --> three equal VDBA tail currents
         --> TIA bias and the three follower biases
 ```
+
+The TIA's output passes a passive pole (Ro, Co, about 5 MHz) before the filter, so the channel
+rejects the line rate in the TIA as well as in the filter: about 61 dB at 20 MHz in all. The
+clamps hold the off side of VDBA1 and VDBA2 within about a threshold while out charges at power-up;
+in use they carry no current.
 
 ## Pins
 
@@ -35,35 +41,55 @@ one rppd resistor and not the thermal voltage; a 4-bit current DAC trims the cut
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) and from one run of
-`signoff run signoff/tolvane.toml` on this commit (the run behind `make test`); the corner is tt
-(typical process, 3.3 V, 27 C) unless stated. Rows that have no figure yet stand in
-`signoff/pending` with their reason.
+The figures below come from one run of `make test` on this commit (`signoff run` of both
+configurations, 8 cores, about 7 minutes in all). The filter core is drawn: every channel row is
+simulated with its Magic extraction (capacitance only) and the tia, bias and dac schematics. The
+columns are the lock's corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C, rppd, cap_cmim and npn13G2 at
+wcs) and ff (3.6 V, 105 C, bcs). The cutoff rows hold at -40, 27 and 105 C at each corner; the
+table gives the worst of the three. Rows not met stand in `signoff/pending`.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| function_typical (channel.dev_mv) | at most 15 mV | 3.74 mV | schematic |
-| function_corners (channel.dev_mv) | at most 30 mV | 17.8 mV at ss, 10.5 mV at ff, 3.74 mV at tt | schematic |
-| transimpedance (dc.zt_kohm, tt over supply and temperature) | 1.94 to 2.06 kOhm | 1.976 to 2.024 kOhm (worst 1.976 at 3.0 V, -40 C) | schematic |
-| transimpedance_res_corners (reported) | 1.94 to 2.06 kOhm | 2.174 kOhm at ss (rppd wcs), 1.822 kOhm at ff (bcs): missed, reported | schematic |
-| offset (offset.vos_mv, 30 samples, mean and 3 sigma) | within 8 mV | -4.63 to +7.44 mV | schematic |
-| thd (thd.thd_dbc) | at most -40 dBc | -50.5 dBc at tt, -60.4 at ff, -38.2 at ss: missed at ss | schematic |
-| supply_current (idd.idd_ua) | at most 400 uA | 233.5 uA | schematic |
-| psrr (stretch) | at least 40 dB | 37.6 dB at tt, 39.4 dB at ff, 35.6 dB at ss: missed (stretch) | schematic |
-| tia_phase_margin (tia_loop.pm_deg) | at least 55 deg | 75.6 deg at tt, 77.7 deg at ss; no figure at ff (operating point) | schematic |
-| bias_startup (startup.ib_ratio) | 0.9 to 1.1 | 1.010 to 1.036 (worst at ff) | schematic |
-| npn_vce (vce.vce_max_v) | at most 1.5 V | 1.39 V worst (ss) | schematic |
-| npn_vbe_rev (project row) | at most 0.9 V | 0.60 V worst (ss) | schematic |
-| cutoff_trimmed (trim.fc_mhz, every corner at -40, 27 and 105 C) | 1.84 to 2.16 MHz | 1.963 to 2.050 MHz (codes 13 at ss, 8 at tt, 3 at ff) | schematic |
-| cutoff_untrimmed (stretch, code 7) | 1.84 to 2.16 MHz | 1.587 (ss) to 2.445 MHz (ff), 1.952 MHz at tt: missed, reported | schematic |
-| attenuation_20mhz (trim.atten_20mhz_db) | at least 52 dB | 44.1 dB at ss, 46.1 at tt, 48.0 at ff: missed | schematic |
-| gain_1mhz (trim.gain_1mhz_err_db) | within 0.5 dB | -0.042 to +0.074 dB | schematic |
-| noise | at most 150 uV | no figure | pending: the channel's DC operating point does not converge in ngspice |
-| model_cutoff | within 3 % | no figure | pending: the model is not built |
+| Row (figure) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| function_typical, function_corners (channel.dev_mv) | 15 mV at tt, 30 mV | 0.63 mV | 12.3 mV | 13.2 mV |
+| cutoff_trimmed (trim.fc_mhz), code chosen at 27 C | 1.84 to 2.16 MHz | 1.986 to 2.058 (code 8) | 2.023 to 2.087 (code 14) | 1.971 to 2.030 (code 3) |
+| cutoff_untrimmed (stretch, code 7) | 1.84 to 2.16 MHz | 1.906 to 1.954 | 1.558 to 1.602, missed | 2.402 to 2.460, missed |
+| attenuation_20mhz (trim.atten_20mhz_db) | at least 52 dB | 61.1 dB | 61.0 dB | 61.0 dB |
+| gain_1mhz (trim.gain_1mhz_err_db) | within 0.5 dB | +0.115 dB | -0.065 dB | +0.173 dB |
+| transimpedance (dc.zt_kohm), 3.0 to 3.6 V, -40 to 105 C | 1.94 to 2.06 kOhm | 1.977 to 2.025 | | |
+| transimpedance_res_corners (stretch) | 1.94 to 2.06 kOhm | | 2.175, missed | 1.823, missed |
+| offset (offset.vos_mv), 30 samples, mean and 3 sigma | within 8 mV | -4.47 to +5.14 mV | | |
+| thd (thd.thd_dbc), 100 mV peak, 200 kHz, trimmed code | at most -40 dBc | -51.6 dBc | -47.8 dBc | -55.0 dBc |
+| noise (noise.vn_uv), 100 Hz to 2 MHz, from .noise | at most 150 uV | 61.2 uV | | |
+| supply_current (idd.idd_ua) | at most 400 uA | 233.7 uA | | |
+| psrr (stretch), 100 kHz | at least 40 dB | 37.6 dB, missed | 35.6 dB, missed | 39.4 dB, missed |
+| tia_phase_margin (tia_loop.pm_deg), lower of dark and 300 uA | at least 55 deg | 72.8 deg | 74.8 deg | 69.7 deg |
+| bias_startup (startup.ib_ratio) | 0.9 to 1.1 | 1.022 | 1.010 | 1.036 |
+| npn_vce (vce.vce_max_v) | at most 1.5 V | 1.18 V | 1.26 V | 1.07 V |
+| npn_vbe_rev (project row) | at most 0.9 V | 0.47 V | 0.54 V | 0.40 V |
+| settle (project row), ramp end to within 2 mV | at most 20 us | 4.6 us | 12.8 us | 0.13 us |
+| modulation_shift (project row), 20 MHz +/-50 uA added | at most 1.0 mV | 0.51 mV | 0.97 mV | 0.34 mV |
+| overload_recovery (project row), 300 back to 75 uA | at most 10 us | 1.8 us | 2.8 us | 1.2 us |
+| model_cutoff | within 3 % | no figure | | |
+
+The offset row runs its 30 samples at tt; the lock holds noise, supply current and transimpedance
+at tt. model_cutoff has no figure: the Verilog-A model is not built yet (listed). At 105 C with the
+tt and ss models ngspice finds no operating point for some states (the npn13G2 model, see
+`docs/failures.md`); the trim bench then measures those states from a transient with small
+photocurrent tones, which agree with .ac within 0.13 % in cutoff and 0.09 dB at 20 MHz where both
+work. In this run that was one state at tt and none at ss.
+
+The drawn core alone (`signoff/filter_core.toml`, SIGNOFF PASS in the same run): zero DRC errors,
+an LVS match, 297 x 341 um (101,170 um2), and its cutoff with ideal 10 uA tails of 2.027 MHz at tt,
+2.418 at ss and 1.755 at ff from the extraction (row core_cutoff, 1.72 to 2.46 MHz). The layout
+is drawn by `layout/filter_core.tcl`; `docs/filter_core_layout.png` shows it.
+
+Records outside CI (schematic netlists; `docs/studies.md`, `docs/crossings.md`): VDBA1's offset
+alone, the trim search over 20 mismatch samples a corner (no sample untrimmable), and the crossings.
 
 ## Use
 
-Required tools: ngspice 45, xschem, GNU make, Python 3 with the packages in `requirements.txt`,
+Required tools: ngspice 45, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), GNU make,
+Python 3 with the packages in `requirements.txt`,
 the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
@@ -72,24 +98,30 @@ The main job, the channel bench at the typical corner, printing its figures:
 
     make channel
 
-The tests (Python tests, then the whole sign-off at every corner, then the open list):
+The tests (Python tests, then the whole sign-off of the drawn core and of the channel at every
+corner, then the open list):
 
     make test
 
-`make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`.
-A whole `signoff run` took 18 min on 8 cores (measured once, not a timed test).
+`make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
+`make layout` draws the filter core with Magic (kit PCells written by KLayout from `$PYTHON_EXE`)
+into `build/layout/` and extracts it. `make test` took about 7 minutes on 8 idle cores (measured
+once, not a timed test). `make vdba1_mismatch`, `make trim_yield` and `make crossings` are the
+records outside CI; each keeps its log in `build/studies/`.
 
 ## Contents
 
 | Path | What |
 |---|---|
 | `xschem/` | leaf cells: `tia`, `vdba`, `cap_array`, `bias`, `dac`, each a schematic and a symbol, with the reason for each size beside the device |
-| `spice/` | the levels above them: `filter_core` (three VDBAs and the capacitor array) and `channel` (the IP), with the estimated wire loads |
-| `benches/` | ngspice decks, one a figure |
-| `tolvane/` | Python: Mason's gain formula on the filter's signal-flow graph, capacitor values and predistortion, ngspice raw-file readers, the figures (cutoff, attenuation, gain error, THD, integrated noise), and the trim and stress benches |
+| `spice/` | the levels above them: `filter_core` (three VDBAs, the capacitor array and the clamps; drawn) and `channel` (the IP, with its estimated wire loads) |
+| `layout/` | the Magic Tcl script that draws `filter_core`, and the KLayout script that writes the kit PCells it places |
+| `benches/` | ngspice decks and the command benches (trim, thd, noise, psrr, tia_loop, vce) with their plumbing |
+| `studies/` | configurations of the records outside CI: VDBA1's offset, trim yield, crossings |
+| `tolvane/` | Python: Mason's gain formula on the filter's signal-flow graph, capacitor values and predistortion, ngspice raw-file readers, the figures (cutoff, attenuation, gain error, THD, integrated noise, windows and fits of transients) |
 | `tests/` | pytest tests, typed test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits (a copy) and the open list |
-| `docs/` | the review table and the log of design failures |
+| `signoff/` | the sign-off configurations (`tolvane.toml` for the channel, `filter_core.toml` for the drawn core), the locked limits (a copy) and the open list |
+| `docs/` | the review table, the log of design failures, the studies and crossings, the layout picture |
 
 ## The Python tool
 
