@@ -114,6 +114,27 @@ Each entry is a failure met while designing, its cause and the fix that went int
   (rppd Ro 10 kOhm, cap_cmim Co 3.1 pF, 5 MHz), so the TIA gives 12.6 dB (dark) to 18 dB (75 uA)
   at 20 MHz; the mean moves 0.51 mV at tt and 0.96 mV at ss (row modulation_shift, limit 1.0 mV).
 
+- The transient benches gated only on the bias window. A copy with VDBA2's tail cut kept ib_ua at
+  9.999 uA while out sat at 0.03 V. Fix: each bench fits its own transimpedance and withholds every
+  figure unless each settled window lies within 30 mV of the fit and drifts at most 2 mV, the fit
+  lies within 1.6 to 2.4 kOhm, and a settled window follows every overload. Without the range, an
+  out stuck at vref fitted about 0 kOhm with no error.
+- The first dc run printed nothing: ngspice wrote the last point of a 76 us run as
+  7.599999999999999e-05 s, so a window ending at 76 us was refused. Fix: a window may end within a
+  billionth of the record past its last point.
+- The stress bench ran at trim code 0 (its trim pins sat at 0 V). At ss the channel had not settled
+  by 30 us at that code and took about 5 us to recover from 300 uA. Fix: code 7 with the pins
+  following the ramp.
+- npn_vce missed at ss (1.62 V): while out was still near 0 V at power-up, w1 and w2 ran to 1.8 to
+  2.0 V and z2 to its top (2.67 V); VDBA2's n side was off and its collector followed z2 through the
+  idle cascode. The p-n clamps of the first cut had held out within a diode of each stage's input.
+  Fix: nmos diode clamps from w1 and w2 to out (and the one from vin widened to 4/0.45): 1.42 V on
+  the schematic, 1.26 V on the extracted core.
+- The trim bench's tone transient at 2 ns steps read the 20 MHz attenuation 0.3 dB high. Fix: 1 ns
+  steps (0.02 to 0.09 dB against .ac).
+- The trim bench's .ac attempts that end in gmin or source stepping take about 18 s each. Fix: two
+  ngspice runs at a time.
+
 ## filter_core layout
 
 - The pair's p and n shorted in the first LVS: both rows' base leads ran on metal1 down the same
