@@ -41,8 +41,9 @@ in use they carry no current.
 
 ## Results
 
-The figures below come from one run of `make test` on this commit (`signoff run` of both
-configurations, 8 cores, about 7 minutes in all). The filter core is drawn: every channel row is
+The figures below come from one run of `.ci/run` (`make test`: `signoff run` of both
+configurations) on a clean clone of this design, 8 cores, 7.6 minutes in all; commits after it
+change documents only. The filter core is drawn: every channel row is
 simulated with its Magic extraction (capacitance only) and the tia, bias and dac schematics. The
 columns are the lock's corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C, rppd, cap_cmim and npn13G2 at
 wcs) and ff (3.6 V, 105 C, bcs). The cutoff rows hold at -40, 27 and 105 C at each corner; the
@@ -57,7 +58,7 @@ table gives the worst of the three. Rows not met stand in `signoff/pending`.
 | gain_1mhz (trim.gain_1mhz_err_db) | within 0.5 dB | +0.115 dB | -0.065 dB | +0.173 dB |
 | transimpedance (dc.zt_kohm), 3.0 to 3.6 V, -40 to 105 C | 1.94 to 2.06 kOhm | 1.977 to 2.025 | | |
 | transimpedance_res_corners (stretch) | 1.94 to 2.06 kOhm | | 2.175, missed | 1.823, missed |
-| offset (offset.vos_mv), 30 samples, mean and 3 sigma | within 8 mV | -4.47 to +5.14 mV | | |
+| offset, offset_corners (offset.vos_mv), 30 samples, mean and 3 sigma | within 8 mV | -4.47 to +5.14 mV | -4.03 to +4.54 mV | -5.05 to +6.06 mV |
 | thd (thd.thd_dbc), 100 mV peak, 200 kHz, trimmed code | at most -40 dBc | -51.6 dBc | -47.8 dBc | -55.0 dBc |
 | noise (noise.vn_uv), 100 Hz to 2 MHz, from .noise | at most 150 uV | 61.2 uV | | |
 | supply_current (idd.idd_ua) | at most 400 uA | 233.7 uA | | |
@@ -71,8 +72,8 @@ table gives the worst of the three. Rows not met stand in `signoff/pending`.
 | overload_recovery (project row), 300 back to 75 uA | at most 10 us | 1.8 us | 2.8 us | 1.2 us |
 | model_cutoff | within 3 % | no figure | | |
 
-The offset row runs its 30 samples at tt; the lock holds noise, supply current and transimpedance
-at tt. model_cutoff has no figure: the Verilog-A model is not built yet (listed). At 105 C with the
+The lock's offset row runs its 30 samples at tt; the project row offset_corners holds the same
+limit at ss and ff. The lock holds noise, supply current and transimpedance at tt. model_cutoff has no figure: the Verilog-A model is not built yet (listed). At 105 C with the
 tt and ss models ngspice finds no operating point for some states (the npn13G2 model, see
 `docs/failures.md`); the trim bench then measures those states from a transient with small
 photocurrent tones, which agree with .ac within 0.13 % in cutoff and 0.09 dB at 20 MHz where both
@@ -105,7 +106,7 @@ corner, then the open list):
 
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
 `make layout` draws the filter core with Magic (kit PCells written by KLayout from `$PYTHON_EXE`)
-into `build/layout/` and extracts it. `make test` took about 7 minutes on 8 idle cores (measured
+into `build/layout/` and extracts it. `make test` took 7.6 minutes on 8 idle cores (measured
 once, not a timed test). `make vdba1_mismatch`, `make trim_yield` and `make crossings` are the
 records outside CI; each keeps its log in `build/studies/`.
 
