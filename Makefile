@@ -86,7 +86,7 @@ vdba1_mismatch: netlists | build/studies
 	  signoff sim studies/vdba1_mismatch.toml vdba1_offset --corner $$corner --samples 30 || status=1; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
-trim_yield: netlists | build/studies
+trim_yield: netlists layout | build/studies
 	set -o pipefail; { status=0; for corner in tt ss ff; do \
 	  signoff sim studies/trim_yield.toml trim --corner $$corner --samples 20 --at temp=27 -j 4 || status=1; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
@@ -94,7 +94,7 @@ trim_yield: netlists | build/studies
 CROSSING_BENCHES := vdba1_offset startup tia_loop channel dc vce
 CROSSING_CORNERS := ss_3v6 ff_3v0 ss_bcs ff_wcs
 
-crossings: netlists | build/studies
+crossings: netlists layout | build/studies
 	set -o pipefail; { status=0; for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
