@@ -10,16 +10,16 @@ from tolvane import measure
 from tolvane.measure import MeasureError
 from tolvane.spice import SpiceOutputError, read_plot
 
+from .harness import FIT_RANGE_OHM as FIT_RANGE
+from .harness import FUNCTION_WINDOW_MV, LINEAR_UA, bias_in_window
+
 RAMP_END = 10e-6
 TRANSIMPEDANCE = 2.0e3
 PERIOD = 50e-9
-LINEAR_TOP = 150e-6
-FIT_TOLERANCE = 30e-3
+LINEAR_TOP = LINEAR_UA * 1e-6
+FIT_TOLERANCE = FUNCTION_WINDOW_MV * 1e-3
 DRIFT_LIMIT = 2e-3
-# rppd at its corners (+/-10 %) and over temperature, with room
-FIT_RANGE = (1.6e3, 2.4e3)
 SETTLE_BAND = 2e-3
-BIAS_WINDOW_UA = (4.0, 20.0)
 R_REPLICA_CURRENT = 10e-6
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -223,10 +223,6 @@ BENCHES = {
         levels=[Window("dark", 30e-6, 32e-6), Window("lit", 35e-6, 36e-6), Window("dark again", 39e-6, 40e-6)],
         bias="xbias")),
 }
-
-
-def bias_in_window(value):
-    return BIAS_WINDOW_UA[0] <= value <= BIAS_WINDOW_UA[1]
 
 
 def report(name, records, figures):
