@@ -19,7 +19,8 @@ Each entry is a failure met while designing, its cause and the fix that went int
   its loop crossover (8.4 MHz), and the channel reached only 44.1 to 48.5 dB at 20 MHz. Fix: a passive
   pole after the op-amp, inside the feedback's reach only at DC: rppd Ro 10 kOhm (five times the
   op-amp's open-loop output impedance, so the loop hardly sees Co) and cap_cmim Co 3.1 pF, about
-  5 MHz with VDBA1's input. The channel reaches about 60 dB (trim bench).
+  5 MHz with VDBA1's input. The channel reaches 60.4 to 60.8 dB at 27 C (trim bench,
+  schematic) and 61.0 dB worst on the extracted core (CI run, README).
 
 ## bias
 
@@ -51,8 +52,8 @@ Each entry is a failure met while designing, its cause and the fix that went int
   in the filter core clamps VDBA1 alone, which is the only stage that R7 needs.
 - The mirror M1/M2 sat in triode at tt (80 mV across against 142 mV saturation), because its
   cascodes ran at 2.5 times its current density. Fix: cascodes at the mirror's density (10/0.4) and
-  R1 from 66 to 130 um. The mirror then has 0.22 V (ff) to 0.26 V (ss) across it (block run, ideal
-  10 uA tail).
+  R1 from 66 to 130 um. The mirror then had 0.22 V (ff) to 0.26 V (ss) across it, and 0.255 to
+  0.28 V after it grew to 20/0.8 (block runs of the schematic, ideal 10 uA tail).
 - With the level-shift pmos MPF's bulk moved from z to its own source (its n-well off the z node),
   the pair's VCE fell to 0.21 V at ff: the wide 20/0.4 device ran in weak inversion with too little
   VSG. Fix: MPF 4/1, VCE 0.41 V (ff) to 0.72 V (ss), flat over the input level.
@@ -112,7 +113,8 @@ Each entry is a failure met while designing, its cause and the fix that went int
   VDBA1's input (the TIA gave no rejection there), so the filter's small-signal cutoff dropped
   while the modulation was on, and out's mean moved 3.3 mV at 20 MHz. Fix: the TIA's output pole
   (rppd Ro 10 kOhm, cap_cmim Co 3.1 pF, 5 MHz), so the TIA gives 12.6 dB (dark) to 18 dB (75 uA)
-  at 20 MHz; the mean moves 0.51 mV at tt and 0.96 mV at ss (row modulation_shift, limit 1.0 mV).
+  at 20 MHz; the mean moves 0.51 mV at tt and 0.96 mV at ss (channel bench, schematic; row
+  modulation_shift, limit 1.0 mV).
 
 - The transient benches gated only on the bias window. A copy with VDBA2's tail cut kept ib_ua at
   9.999 uA while out sat at 0.03 V. Fix: each bench fits its own transimpedance and withholds every
