@@ -1,8 +1,8 @@
 # Studies outside CI
 
 These runs are too long or too narrow for the sign-off. Each is a make target that prints its
-figures and keeps its log in `build/studies/`. The figures below come from the schematic netlists,
-from the runs named beside them. The crossings have their own record in `crossings.md`.
+figures and keeps its log in `build/studies/`. Each section names its netlists and the commit it
+ran on. The crossings have their own record in `crossings.md`.
 
 ## VDBA1 offset (make vdba1_mismatch)
 
@@ -17,7 +17,8 @@ budget gives VDBA1.
 | tt | -0.57 mV | 1.53 mV | -5.15 to +4.01 mV | 3.9 mV | missed |
 | ff | -0.65 mV | 1.89 mV | -6.33 to +5.03 mV | 4.9 mV | missed |
 
-Run on the commit that sized the mirror 20/0.8 (schematic). Runs of the same bench with only one
+Run on commit 8f5a64f (schematic of the vdba cell; the figures match the first run on the commit
+that sized the mirror 20/0.8 to 0.01 mV). Runs of the same bench with only one
 kind of device mismatched (30 seeds at tt, scratch decks) put 1.27 mV (1 sigma) in the npn pair and
 0.63 mV in the MOS devices, almost all of it the mirror M1/M2 (1.33 mV at 10/0.4 before). The pair's
 share follows from the kit's 10 % area sigma per npn13G2 instance with 8 devices a side; only more
@@ -28,15 +29,18 @@ binds; its figures are in the README.
 
 The trim bench (code search at 27 C, then the channel's .ac at 0, 75 and 150 uA with the chosen
 code) over 20 fixed-seed mismatch samples at each corner, at 27 C (`studies/trim_yield.toml`, 4
-runs in parallel). Every device is mismatched, the bias core's 4 against 32 npn13G2 included. The
-trimmed cutoff is the worst of the three light levels.
+runs in parallel, 26 minutes), on commit 8050e3e with the filter core's extraction and the other
+blocks' schematics. Every device is mismatched, the bias core's 4 against 32 npn13G2 included (the
+extraction's devices too). The trimmed cutoff is the worst of the three light levels.
 
 | Corner | Codes used | Trimmed cutoff, 20 samples | Untrimmed cutoff | Untrimmable |
 |---|---|---|---|---|
-| tt | 6 to 9 | 1.961 to 2.063 MHz | 1.878 to 2.114 MHz | 0 of 20 |
-| ss | 11 to 15 | 1.973 to 2.064 MHz | 1.534 to 1.708 MHz | 0 of 20 |
-| ff | 1 to 4 | 1.951 to 2.064 MHz | 2.373 to 2.640 MHz | 0 of 20 |
+| tt | 6 to 9 | 1.967 to 2.060 MHz | 1.824 to 2.093 MHz | 0 of 20 |
+| ss | 11 to 15 | 1.969 to 2.051 MHz | 1.494 to 1.699 MHz | 0 of 20 |
+| ff | 2 to 4 | 1.951 to 2.049 MHz | 2.295 to 2.608 MHz | 0 of 20 |
 
-The 20 MHz attenuation over the same samples stayed between 59.3 and 62.0 dB and the gain error at
-1 MHz between -0.19 and +0.25 dB. One ss sample needed code 15, the top of the range. The target
-exits non-zero because the nominal run's cutoff_untrimmed (a stretch row) misses at ss and ff.
+The 20 MHz attenuation over the same samples stayed between 61.1 and 63.7 dB and the gain error at
+1 MHz between -0.11 and +0.24 dB. At ss some samples needed code 15, the top of the range. The
+nominal run in the same log misses the stretch row cutoff_untrimmed at ss and ff, as in CI. A first
+run on the schematic core (before the clamps from w1 and w2) gave 1.951 to 2.064 MHz trimmed, none
+untrimmable.
