@@ -84,8 +84,9 @@ an LVS match, 297 x 341 um (101,170 um2), and its cutoff with ideal 10 uA tails 
 2.418 at ss and 1.755 at ff from the extraction (row core_cutoff, 1.72 to 2.46 MHz). The layout
 is drawn by `layout/filter_core.tcl`; `docs/filter_core_layout.png` shows it.
 
-Records outside CI (schematic netlists; `docs/studies.md`, `docs/crossings.md`): VDBA1's offset
-alone, the trim search over 20 mismatch samples a corner (no sample untrimmable), and the crossings.
+Records outside CI (`docs/studies.md`, `docs/crossings.md`, each naming its netlists and commit):
+VDBA1's offset alone (schematic), the trim search over 20 mismatch samples a corner (extracted
+core; no sample untrimmable), and the crossings (extracted core).
 
 ## Use
 

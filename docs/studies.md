@@ -40,7 +40,7 @@ extraction's devices too). The trimmed cutoff is the worst of the three light le
 | ff | 2 to 4 | 1.951 to 2.049 MHz | 2.295 to 2.608 MHz | 0 of 20 |
 
 The 20 MHz attenuation over the same samples stayed between 61.1 and 63.7 dB and the gain error at
-1 MHz between -0.11 and +0.24 dB. At ss some samples needed code 15, the top of the range. The
+1 MHz between -0.11 and +0.24 dB. At ss at least one sample needed code 15, the top of the range. The
 nominal run in the same log misses the stretch row cutoff_untrimmed at ss and ff, as in CI. A first
 run on the schematic core (before the clamps from w1 and w2) gave 1.951 to 2.064 MHz trimmed, none
 untrimmable.
