@@ -4,7 +4,7 @@ The lock's corners pair slow transistors with cold, low supply and high passives
 transistors with hot, high supply and low passives. The crossings below mix the ends of the
 specification's ranges the other way. Each block's shortest bench and the channel's own benches were
 run once at each crossing by `make crossings` (`studies/crossings.toml`, which includes the sign-off
-configuration and adds these corners). The filter core is its Magic extraction, the other blocks
+configuration and adds these corners), on commit d4336a4. The filter core is its Magic extraction, the other blocks
 their schematics. The run took 11.5 minutes.
 
 | Crossing | Process | vdd | Temperature | rppd, cap_cmim | npn13G2 |
