@@ -42,8 +42,8 @@ in use they carry no current.
 ## Results
 
 The figures below come from one run of `.ci/run` (`make test`: `signoff run` of both
-configurations) on a clean clone of this design, 8 cores, 7.6 minutes in all; commits after it
-change documents only. The filter core is drawn: every channel row is
+configurations) on a clean clone of commit fbdee39, 8 cores, 7.8 minutes in all; commits after
+it change documents only. The filter core is drawn: every channel row is
 simulated with its Magic extraction (capacitance only) and the tia, bias and dac schematics. The
 columns are the lock's corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C, rppd, cap_cmim and npn13G2 at
 wcs) and ff (3.6 V, 105 C, bcs). The cutoff rows hold at -40, 27 and 105 C at each corner; the
@@ -107,7 +107,7 @@ corner, then the open list):
 
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
 `make layout` draws the filter core with Magic (kit PCells written by KLayout from `$PYTHON_EXE`)
-into `build/layout/` and extracts it. `make test` took 7.6 minutes on 8 idle cores (measured
+into `build/layout/` and extracts it. `make test` took 7.8 minutes on 8 idle cores (measured
 once, not a timed test). `make vdba1_mismatch`, `make trim_yield` and `make crossings` are the
 records outside CI; each keeps its log in `build/studies/`.
 
