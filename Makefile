@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density
 
 all: netlists
 
@@ -55,6 +55,13 @@ layout-png: build/layout/filter_core.gds
 	  view.max_hier(); view.zoom_fit(); \
 	  view.save_image(sys.argv[3], 600, 800)' $< $(LAYER_PROPERTIES) docs/filter_core_layout.png
 
+# the channel's Verilog-A model; the bench that sets its parameters loads it from here
+model: build/models/tolvane_channel.osdi
+
+build/models/tolvane_channel.osdi: models/tolvane_channel.va
+	@mkdir -p build/models
+	openvaf -o $@ $<
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -62,7 +69,7 @@ pytest:
 channel: netlists
 	signoff sim signoff/tolvane.toml channel --corner tt
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run signoff/filter_core.toml
 	signoff run signoff/tolvane.toml
 
@@ -71,7 +78,7 @@ pending:
 
 # the tests of the README: Python tests, then the whole sign-off of both configurations, then what
 # stands open
-test: netlists layout
+test: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/filter_core.toml; core=$$?; \
 	signoff run signoff/tolvane.toml; status=$$?; \
@@ -100,6 +107,41 @@ crossings: netlists layout | build/studies
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
 	  done; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
+
+# the offset and noise budget by block, on the schematic netlists (docs/budget.md): the offset
+# bench with one block's mismatch alone, 30 samples at tt and ff (4 at a time), a run with none
+# to show that the switch acts, the dark offset split at its nodes, and the noise split by block
+BUDGET_BLOCKS := tia pair mirror rest all
+BUDGET_CORNERS := tt ff
+
+budget: budget_offset noise_density
+
+build/budget/all/tia.spice: studies/budget_netlists.py $(NETLISTS) build/netlist/filter_core.spice
+	$(PYTHON) studies/budget_netlists.py build/netlist build/budget
+
+budget_offset: build/budget/all/tia.spice | build/studies
+	@# the run with no mismatch has no spread for the row to judge: budget_summary checks it
+	set -o pipefail; { status=0; \
+	  signoff sim studies/budget.toml offset -D block=none --corner tt --samples 4 -j 4 \
+	    --out build/budget/runs/offset_none_tt; \
+	  for corner in $(BUDGET_CORNERS); do for block in $(BUDGET_BLOCKS); do \
+	    signoff sim studies/budget.toml offset -D block=$$block --corner $$corner --samples 30 -j 4 \
+	      --out build/budget/runs/offset_$${block}_$$corner || status=1; \
+	  done; done; \
+	  $(PYTHON) studies/budget_summary.py build/budget/runs || status=1; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
+
+budget_split: build/budget/all/tia.spice | build/studies
+	set -o pipefail; { status=0; \
+	  signoff sim studies/budget.toml budget_systematic -D block=all --corner tt \
+	    --out build/budget/runs/systematic_tt || status=1; \
+	  signoff sim studies/budget.toml budget_noise -D block=all --corner tt \
+	    --out build/budget/runs/noise_tt || status=1; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
+
+# the total output noise density of the budget_split run
+noise_density: budget_split
+	$(PYTHON) studies/noise_plot.py build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw docs/noise_density.png
 
 clean:
 	rm -rf build
