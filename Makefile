@@ -141,7 +141,7 @@ budget_split: build/budget/all/tia.spice | build/studies
 
 # the total output noise density of the budget_split run
 noise_density: budget_split
-	$(PYTHON) studies/noise_plot.py build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw docs/noise_density.png
+	$(PYTHON) -m studies.noise_plot build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw docs/noise_density.png
 
 clean:
 	rm -rf build
