@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records
 
 all: netlists
 
@@ -142,6 +142,25 @@ budget_split: build/budget/all/tia.spice | build/studies
 # the total output noise density of the budget_split run
 noise_density: budget_split
 	$(PYTHON) -m studies.noise_plot build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw docs/noise_density.png
+
+# records of the Verilog-A model (docs/model_records.md): the model bench at each corner, three at
+# once, each with the commit it ran on; then trim sweep, response, pattern and steps on the model
+# from each run's parameters, the plots into docs
+MODEL_RECORD_CORNERS := tt ss ff
+
+model-records: netlists layout model | build/studies
+	@mkdir -p build/records
+	set -o pipefail; { status=0; pids=""; \
+	  for corner in $(MODEL_RECORD_CORNERS); do \
+	    { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } \
+	      >build/records/tree_$$corner.txt; \
+	    signoff sim signoff/tolvane.toml model --corner $$corner --out build/records/model_$$corner \
+	      >build/records/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  for pid in $$pids; do wait $$pid || status=1; done; \
+	  for corner in $(MODEL_RECORD_CORNERS); do cat build/records/model_$$corner.log; done; \
+	  $(PYTHON) -m studies.model_records build/records docs || status=1; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 clean:
 	rm -rf build
