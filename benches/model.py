@@ -29,6 +29,7 @@ LIGHT_UA = 75
 LEVELS_UA = (0, LIGHT_UA, 150)
 # the model's law of trim against the transistors at the ends of the code range
 CHECK_CODES = (0, 15)
+HELD_SEGMENTS = 3
 LOW_HZ = 1e3
 SWEEP = "ac dec 100 1k 100meg"
 ADC_LOAD_F = 2e-12
@@ -223,10 +224,14 @@ def transistor_response(env, state):
 def main():
     env = Environment()
     states = settle(env, "settle", [State(CODE, light) for light in LEVELS_UA])
-    # each checked code settles from its own supply ramp: a code step in the same transient stopped
-    # ngspice once (npn13G2's thermal node took NaN with a planted tail fault)
+    # each checked code settles from its own supply ramp, held for three segments and read at the
+    # last: a code step in the same transient stopped ngspice once (npn13G2's thermal node took NaN
+    # with a planted tail fault), and code 0 at ss and -40 C is still 2 mV off at the first
+    ends = []
     for code in CHECK_CODES:
-        states += settle(env, f"settle_code{code}", [State(code, LIGHT_UA)])
+        held = settle(env, f"settle_code{code}", [State(code, LIGHT_UA) for _ in range(HELD_SEGMENTS)])
+        states += held
+        ends.append(held[-1])
     state = states[LEVELS_UA.index(LIGHT_UA)]
     _, plots = injected_runs(env, state)
     freqs = plots["a"].scale.real
@@ -238,7 +243,7 @@ def main():
     errors = {CODE: 100 * (fc_model / fc_transistors - 1)}
     print(f"model: code {CODE}, {LIGHT_UA} uA: cutoff {fc_model / 1e6:.4f} MHz (model), "
           f"{fc_transistors / 1e6:.4f} MHz (transistors)", file=sys.stderr)
-    for checked in states[len(LEVELS_UA):]:
+    for checked in ends:
         transistors = cutoff(*transistor_response(env, checked))
         model = cutoff(*model_response(env, found, checked.code, tag=f"model_code{checked.code}"))
         errors[checked.code] = 100 * (model / transistors - 1)
