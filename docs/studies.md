@@ -44,3 +44,9 @@ The 20 MHz attenuation over the same samples stayed between 61.1 and 63.7 dB and
 nominal run in the same log misses the stretch row cutoff_untrimmed at ss and ff, as in CI. A first
 run on the schematic core (before the clamps from w1 and w2) gave 1.951 to 2.064 MHz trimmed, none
 untrimmable.
+
+## Offset and noise budget (make budget)
+
+The channel's output offset over mismatch samples with one block's mismatch alone, its systematic
+part split at the TIA's nodes, and the output noise by block, on the schematic netlists: recorded in
+`budget.md`.
