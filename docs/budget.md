@@ -1,13 +1,13 @@
 # Error budget: offset and noise by block
 
 The channel's output offset and output noise, split by block. `make budget` runs both parts
-(`studies/budget.toml`; netlists written by `studies/budget_netlists.py`; the offset table printed by
-`studies/budget_summary.py`) and keeps its logs in `build/studies/budget_offset.log` and
+(`studies/budget.toml`; netlists written by `studies/budget_netlists.py`; the offset table printed
+by `studies/budget_summary.py`) and keeps its logs in `build/studies/budget_offset.log` and
 `build/studies/budget_split.log`. The cutoff part of the budget is not in this record.
 
 All figures below come from one run of `make budget` on commit 0794976 (the study's files; the
-circuits are those of commit 37a0b7a, unchanged since), on the schematic netlists of every block. For
-`filter_core` that is the drawn core's schematic (`build/netlist/filter_core.spice`: the core's
+circuits are those of commit 37a0b7a, unchanged since), on the schematic netlists of every block.
+For `filter_core` that is the drawn core's schematic (`build/netlist/filter_core.spice`: the core's
 SPICE level with the vdba netlist that LVS compares, which leaves out the isolbox, and the capacitor
 array), not its extraction; the sign-off configuration simulates the extraction.
 
@@ -44,9 +44,10 @@ sigma); sigma is a sixth of their span. Every mean holds the systematic offset (
 With every device: -5.83 to +5.74 mV at tt and -6.52 to +6.53 mV at ff (limit +/-8 mV). The
 sign-off's offset rows on the extracted core gave -4.47 to +5.14 mV at tt and -5.05 to +6.06 mV at
 ff (the README's results, commit fbdee39; shown for comparison only). The extraction names and
-orders its devices otherwise, so its samples draw other numbers; a 30-sample sigma has a relative standard error of about 13 %, and this study does not separate that from a
-difference between the netlists. The blocks' variances add to 83 % (tt) and 89 % (ff) of the
-variance with every device, inside that error; no interaction between blocks was looked for.
+orders its devices otherwise, so its samples draw other numbers; a 30-sample sigma has a relative
+standard error of about 13 %, and this study does not separate that from a difference between the
+netlists. The blocks' variances add to 83 % (tt) and 89 % (ff) of the variance with every device,
+inside that error; no interaction between blocks was looked for.
 
 The variant with no mismatch gives 0.3120 mV in each of 4 samples (sigma 0), so the switch acts on
 every device. The rest's sigma (2 to 3 uV) shows that the other devices reach the dark offset only
@@ -69,11 +70,11 @@ stimulus to the end of its dark window, its nodes averaged over 30 to 31 us):
 | VDBA1 | out - vin | +0.013 mV |
 | out - vref | | +0.312 mV |
 
-The drop across Ro (38 squares of rppd, about 10 kOhm) puts VDBA1's p-side base current near 7.5 nA. The variant with
-every switch off gives 0.3120 mV against 0.3122 mV here: with `mm_ok=0` the kit's rppd mismatch
-section does not return the nominal resistor (its mismatch parameters are `gauss(1, 1, ...)`
-numbers of standard deviations, which are 1, not 0, when switched off; a 1 x 21.15 um rppd read
-0.16 % high at tt in a scratch deck that is not part of the project).
+The drop across Ro (38 squares of rppd, about 10 kOhm) puts VDBA1's p-side base current near 7.5 nA.
+The variant with every switch off gives 0.3120 mV against 0.3122 mV here: with `mm_ok=0` the kit's
+rppd mismatch section does not return the nominal resistor (its mismatch parameters are `gauss(1, 1,
+...)` numbers of standard deviations, which are 1, not 0, when switched off; a 1 x 21.15 um rppd
+read 0.16 % high at tt in a scratch deck that is not part of the project).
 
 ## Output noise
 
@@ -101,8 +102,8 @@ fbdee39); the extraction's wiring and junctions are not in this split.
 
 The largest single devices: VDBA1's follower bias diode MB0 (21.2 uV; through the 1:8 mirror to MB1
 it sets the current of the follower that drives w1, VDBA2's input), Ro (17.1 uV), the TIA's input
-pair M1 and M2 (17.1 uV each), VDBA2's MB0 (16.1 uV), the TIA's loads M4 and M3 (12.6 and 12.5 uV), the
-bias cell's follower source for VDBA1 MPbuf1_1 (11.9 uV), R_B (10.5 uV) and Rf (7.7 uV).
+pair M1 and M2 (17.1 uV each), VDBA2's MB0 (16.1 uV), the TIA's loads M4 and M3 (12.6 and 12.5 uV),
+the bias cell's follower source for VDBA1 MPbuf1_1 (11.9 uV), R_B (10.5 uV) and Rf (7.7 uV).
 
 ![output noise density](noise_density.png)
 
