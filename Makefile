@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records budget_cutoff budget_cutoff_corners budget_cutoff_samples
 
 all: netlists
 
@@ -142,6 +142,40 @@ budget_split: build/budget/all/tia.spice | build/studies
 # the total output noise density of the budget_split run
 noise_density: budget_split
 	$(PYTHON) -m studies.noise_plot build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw docs/noise_density.png
+
+# the cutoff budget (docs/budget.md): the trim bench at tt, ss and ff on the extracted core and on
+# the schematic core (--schematic), two runs at a time; at tt, 30 samples with the bias cell's
+# mismatch alone and 20 with every device's, on the schematic netlists, two samples at a time (the
+# trim bench runs two ngspice at once, so at most four run); then the table
+BUDGET_CUTOFF_SAMPLES := bias:30 all:20
+
+budget_cutoff: budget_cutoff_corners budget_cutoff_samples
+	$(PYTHON) studies/budget_cutoff.py build/budget/cutoff 2>&1 | tee build/studies/$@.log
+
+budget_cutoff_corners: netlists layout | build/studies
+	@mkdir -p build/budget/cutoff
+	set -o pipefail; { status=0; runs=build/budget/cutoff; \
+	  { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } >$$runs/tree_corners.txt; \
+	  trim() { signoff sim signoff/tolvane.toml trim --corner $$1 -j 1 $$3 --out $$runs/trim_$$2_$$1 \
+	    >$$runs/trim_$$2_$$1.log 2>&1; }; \
+	  for pair in "tt extracted:ss extracted" "ff extracted:tt schematic" "ss schematic:ff schematic"; do \
+	    first=$${pair%%:*}; second=$${pair##*:}; \
+	    trim $${first% *} $${first#* } $$([ "$${first#* }" = schematic ] && echo --schematic) & one=$$!; \
+	    trim $${second% *} $${second#* } $$([ "$${second#* }" = schematic ] && echo --schematic) & two=$$!; \
+	    wait $$one || status=1; wait $$two || status=1; \
+	  done; \
+	  for kind in extracted schematic; do for corner in tt ss ff; do cat $$runs/trim_$${kind}_$$corner.log; done; done; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
+
+budget_cutoff_samples: build/budget/all/tia.spice | build/studies
+	@mkdir -p build/budget/cutoff
+	set -o pipefail; { status=0; runs=build/budget/cutoff; \
+	  { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } >$$runs/tree_samples.txt; \
+	  for entry in $(BUDGET_CUTOFF_SAMPLES); do \
+	    signoff sim studies/budget_cutoff.toml trim -D block=$${entry%:*} --corner tt --samples $${entry#*:} -j 2 \
+	      --out $$runs/samples_$${entry%:*} || status=1; \
+	  done; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 # records of the Verilog-A model (docs/model_records.md): the model bench at each corner, three at
 # once, each with the commit it ran on; then trim sweep, response, pattern and steps on the model

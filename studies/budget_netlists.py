@@ -1,5 +1,5 @@
-"""Netlists of the offset budget: copies of the schematic netlists with the mismatch of every kit
-device outside one block switched off (the kit's per-instance mm_ok=0).
+"""Netlists of the offset and cutoff budgets: copies of the schematic netlists with the mismatch of
+every kit device outside one block switched off (the kit's per-instance mm_ok=0).
 
     python3 studies/budget_netlists.py build/netlist build/budget
 
@@ -17,6 +17,8 @@ KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "
                "rhigh", "rsil", "cap_cmim"}
 PAIR = {f"xq{side}{k}" for side in "pn" for k in range(1, 9)}
 MIRROR = {"xm1", "xm2", "xm3", "xm4"}
+# the dVBE/R core: 4 unit npn13G2 against 32, and R_B
+CORE = {f"xq1_{k}" for k in range(1, 5)} | {f"xq2_{k}" for k in range(1, 33)} | {"xrb"}
 
 
 def in_tia(cell, subckt, device):
@@ -31,6 +33,14 @@ def in_mirror(cell, subckt, device):
     return subckt == "vdba1" and device in MIRROR
 
 
+def in_bias(cell, subckt, device):
+    return cell == "bias"
+
+
+def in_dac(cell, subckt, device):
+    return cell == "dac"
+
+
 def in_rest(cell, subckt, device):
     return not any(block(cell, subckt, device) for block in (in_tia, in_pair, in_mirror))
 
@@ -42,6 +52,8 @@ VARIANTS = {
     "pair": ("VDBA1's 16 npn13G2 of the input pair", in_pair),
     "mirror": ("VDBA1's pmos mirror M1, M2 and its cascodes M3, M4", in_mirror),
     "rest": ("every device outside the TIA, VDBA1's pair and VDBA1's mirror", in_rest),
+    "bias": ("the bias cell's devices", in_bias),
+    "dac": ("the DAC's devices", in_dac),
 }
 # devices each variant must hold switched on, as a check that the netlists are the ones expected
 EXPECTED = {"pair": 16, "mirror": 4}
@@ -148,6 +160,12 @@ def main(argv):
         for name, count in EXPECTED.items():
             if len(counts[name]) != count:
                 raise NetlistError(f"{name}: {len(counts[name])} devices switched on, {count} expected")
+        for name in ("bias", "dac"):
+            if set(counts[name]) != {key for key in every if key[0] == name}:
+                raise NetlistError(f"{name}: the devices switched on are not those of the cell {name}")
+        core = {key[2] for key in counts["bias"]} & CORE
+        if core != CORE:
+            raise NetlistError(f"bias: {len(core)} of the core's {len(CORE)} npn13G2 and R_B found")
         for name in VARIANTS:
             print(f"{name}: mismatch on in {len(counts[name])} of {len(every)} kit devices")
     except (OSError, NetlistError) as err:
