@@ -18,7 +18,7 @@ below. It exits non-zero when a bench run withholds its figures or a simulation 
 fails, after writing what it could. The log is `build/studies/model-records.log`. The run took
 1.6 minutes on the shared 8-core machine.
 
-Every figure in this document comes from one run of `make model-records` on commit 6e736f7, with
+Every figure in this document comes from one run of `make model-records` on commit 53875d0, with
 no uncommitted changes in tracked files, on the model with each corner's bench parameters.
 
 ## Bench runs
@@ -26,11 +26,8 @@ no uncommitted changes in tracked files, on the model with each corner's bench p
 | Corner | vdd | Temperature | Bench verdict | Cutoff, model against transistors, codes 0 / 7 / 15 |
 |---|---|---|---|---|
 | tt | 3.3 V | 27 C | model_cutoff met, -0.250 % | -0.25 / -0.12 / +0.01 % |
-| ss | 3.0 V | -40 C | figures withheld (see Failures) | -0.27 / -0.14 / 0.00 % |
+| ss | 3.0 V | -40 C | model_cutoff met, -0.269 % | -0.27 / -0.14 / -0.01 % |
 | ff | 3.6 V | 105 C | model_cutoff met, -0.271 % | -0.27 / -0.14 / -0.04 % |
-
-The ss percentages come from the four-decimal cutoffs that the bench wrote to its log before it
-withheld its figures (1.1228 against 1.1258, 1.6010 against 1.6033 and 2.1104 against 2.1105 MHz).
 
 The parameters (code 7, 75 uA; gm at the DAC ratio 1.000):
 
@@ -170,15 +167,12 @@ time from the step, both directions, three corners, the 1 % band shaded.
 
 ## Failures
 
-- The model bench withheld its figures at ss, so model_cutoff was not measured there in this run
-  and the target exits with an error. The bench settles each checked code from its own supply ramp
-  and reads the state at 30 us. At ss (-40 C) the code 0 state is still moving then: on the
-  bench's 0.5 us print grid out is at 0.31 V at 20 us, peaks at 1.93 V at 26.5 us and reads
-  1.3609 V at 30 us, 1.92 mV under vref + the fitted Zt x Iph. Its Newton operating point lies 2.36 mV from that reading, outside the
-  bench's 2 mV window. The code 7 state, from which the model's parameters come, was solved within
-  1.1e-5 mV of its settled nets, and the bench wrote its parameters before it withheld; the ss
-  records above use them and are marked so in `build/records/model_records.md`. The fault lies in
-  the bench's settle time for the code 0 state at ss, not in the model.
+- The first run of the target (commit 6e736f7) withheld the model bench's figures at ss: the bench
+  settled each checked code from its own supply ramp and read it at 30 us, and at ss (-40 C) the
+  code 0 state was still 1.92 mV under its level then, so its Newton operating point lay 2.36 mV
+  from the reading, outside the bench's 2 mV window. The bench now holds each checked code for
+  three segments and reads the last (commit 3b49459); the run above is after that change, and its
+  parameters and figures equal the first run's.
 - Not recorded: the response, pattern and steps at the transistors' choice at ss (code 14; only its
   cutoff is given above), any temperature other than the corner's own, and light levels other than 75 uA
   for the responses (the model's equations hold no light dependence; its parameters were measured
