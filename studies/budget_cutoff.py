@@ -158,19 +158,23 @@ def corners_part(runs, model):
         head += ["Model, same code", f"Model, worst within {SPREAD_CODES} codes"]
     table(head, rows)
 
-    print("## Schematic core against extracted core (same commands with --schematic)\n")
+    print("## Schematic core against extracted core (same commands with --schematic; 75 uA, and the "
+          "bench's figure, the farthest of 0, 75 and 150 uA)\n")
     rows = []
     for corner in CORNERS:
         if corner not in extracted or corner not in schematic:
             continue
         for temp in TEMPS:
-            e, s = extracted[corner][temp][0], schematic[corner][temp][0]
-            rows.append([corner, f"{temp}", f"{int(e['code'])} / {int(s['code'])}",
-                         f"{e['fc_untrimmed_mhz']:.4f} / {s['fc_untrimmed_mhz']:.4f}",
-                         f"{pct(s['fc_untrimmed_mhz'], e['fc_untrimmed_mhz']):+.2f}",
-                         f"{e['fc_mhz']:.4f} / {s['fc_mhz']:.4f}", f"{pct(s['fc_mhz'], e['fc_mhz']):+.2f}"])
-    table(["Corner", "Temperature (C)", "Code ext. / sch.", "Untrimmed ext. / sch. (MHz)", "Untrimmed sch. - ext. (%)",
-           "Trimmed ext. / sch. (MHz)", "Trimmed sch. - ext. (%)"], rows)
+            e, s = extracted[corner][temp], schematic[corner][temp]
+            ce, cs = int(e[0]["code"]), int(s[0]["code"])
+            ue, us = e[1][(7, 75)][0], s[1][(7, 75)][0]
+            te, ts = e[1][(ce, 75)][0], s[1][(cs, 75)][0]
+            rows.append([corner, f"{temp}", f"{ce} / {cs}", f"{ue:.4f} / {us:.4f}", f"{pct(us, ue):+.2f}",
+                         f"{te:.4f} / {ts:.4f}", f"{pct(ts, te):+.2f}",
+                         f"{e[0]['fc_mhz']:.4f} / {s[0]['fc_mhz']:.4f}", f"{pct(s[0]['fc_mhz'], e[0]['fc_mhz']):+.2f}"])
+    table(["Corner", "Temperature (C)", "Code ext. / sch.", "Code 7, 75 uA, ext. / sch. (MHz)", "Sch. - ext. (%)",
+           "Trimmed, 75 uA, ext. / sch. (MHz)", "Sch. - ext. (%)", "Trimmed figure ext. / sch. (MHz)",
+           "Sch. - ext. (%)"], rows)
     return errors
 
 
