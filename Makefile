@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records budget_cutoff budget_cutoff_corners budget_cutoff_samples
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples
 
 all: netlists
 
@@ -61,6 +61,13 @@ model: build/models/tolvane_channel.osdi
 build/models/tolvane_channel.osdi: models/tolvane_channel.va
 	@mkdir -p build/models
 	openvaf -o $@ $<
+
+# the datasheet's table of rows and its response plot, from the last make test; SIGNOFF_RUN names
+# that run, e.g. make datasheet SIGNOFF_RUN="make test on 694f6d1"
+datasheet:
+	@test -n "$(SIGNOFF_RUN)" || { echo "datasheet: name the run, SIGNOFF_RUN=\"make test on COMMIT\""; exit 1; }
+	$(PYTHON) -m studies.datasheet_rows build/signoff/tolvane/spec/values.csv docs/datasheet.md "$(SIGNOFF_RUN)"
+	$(PYTHON) -m studies.response_plot build/signoff/tolvane/spec/trim docs/response.png "$(SIGNOFF_RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

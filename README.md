@@ -41,56 +41,27 @@ in use they carry no current.
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`make test`: `signoff run` of both
-configurations) on a clean clone of commit fbdee39, 8 cores, 7.8 minutes in all; commits after
-it change documents only. The filter core is drawn: every channel row is
-simulated with its Magic extraction (capacitance only) and the tia, bias and dac schematics. The
-columns are the lock's corners: tt (3.3 V, 27 C), ss (3.0 V, -40 C, rppd, cap_cmim and npn13G2 at
-wcs) and ff (3.6 V, 105 C, bcs). The cutoff rows hold at -40, 27 and 105 C at each corner; the
-table gives the worst of the three. Rows not met stand in `signoff/pending`.
+`docs/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
+the run that made it, the error budget (offset, noise and cutoff by source), the Verilog-A model
+and the plots. Its figures come from `make test` on commit 694f6d1 (the filter core's Magic
+extraction with the tia, bias and dac schematics), which ended in SIGNOFF PASS for the drawn core and
+SIGNOFF OPEN for the channel, with only the datasheet open at the time. Every binding row is met at
+every corner, among them the trimmed cutoff (1.971 to 2.087 MHz, limit 1.84 to 2.16), 61.0 dB at
+20 MHz (at least 52), the offset (-5.05 to +6.06 mV worst, limit 8), 61.2 uVrms of noise (at most
+150), 234 uA of supply current (at most 400), and the model's cutoff within 0.3 % of the
+transistors' (within 3). The three stretch rows (untrimmed cutoff, transimpedance at the resistor
+corners, PSRR) are missed and reported.
 
-| Row (figure) | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| function_typical, function_corners (channel.dev_mv) | 15 mV at tt, 30 mV | 0.63 mV | 12.3 mV | 13.2 mV |
-| cutoff_trimmed (trim.fc_mhz), code chosen at 27 C | 1.84 to 2.16 MHz | 1.986 to 2.058 (code 8) | 2.023 to 2.087 (code 14) | 1.971 to 2.030 (code 3) |
-| cutoff_untrimmed (stretch, code 7) | 1.84 to 2.16 MHz | 1.906 to 1.954 | 1.558 to 1.602, missed | 2.402 to 2.460, missed |
-| attenuation_20mhz (trim.atten_20mhz_db) | at least 52 dB | 61.1 dB | 61.0 dB | 61.0 dB |
-| gain_1mhz (trim.gain_1mhz_err_db) | within 0.5 dB | +0.115 dB | -0.065 dB | +0.173 dB |
-| transimpedance (dc.zt_kohm), 3.0 to 3.6 V, -40 to 105 C | 1.94 to 2.06 kOhm | 1.977 to 2.025 | | |
-| transimpedance_res_corners (stretch) | 1.94 to 2.06 kOhm | | 2.175, missed | 1.823, missed |
-| offset, offset_corners (offset.vos_mv), 30 samples, mean and 3 sigma | within 8 mV | -4.47 to +5.14 mV | -4.03 to +4.54 mV | -5.05 to +6.06 mV |
-| thd (thd.thd_dbc), 100 mV peak, 200 kHz, trimmed code | at most -40 dBc | -51.6 dBc | -47.8 dBc | -55.0 dBc |
-| noise (noise.vn_uv), 100 Hz to 2 MHz, from .noise | at most 150 uV | 61.2 uV | | |
-| supply_current (idd.idd_ua) | at most 400 uA | 233.7 uA | | |
-| psrr (stretch), 100 kHz | at least 40 dB | 37.6 dB, missed | 35.6 dB, missed | 39.4 dB, missed |
-| tia_phase_margin (tia_loop.pm_deg), lower of dark and 300 uA | at least 55 deg | 72.8 deg | 74.8 deg | 69.7 deg |
-| bias_startup (startup.ib_ratio) | 0.9 to 1.1 | 1.022 | 1.010 | 1.036 |
-| npn_vce (vce.vce_max_v) | at most 1.5 V | 1.18 V | 1.26 V | 1.07 V |
-| npn_vbe_rev (project row) | at most 0.9 V | 0.47 V | 0.54 V | 0.40 V |
-| settle (project row), ramp end to within 2 mV | at most 20 us | 4.6 us | 12.8 us | 0.13 us |
-| modulation_shift (project row), 20 MHz +/-50 uA added | at most 1.0 mV | 0.51 mV | 0.97 mV | 0.34 mV |
-| overload_recovery (project row), 300 back to 75 uA | at most 10 us | 1.8 us | 2.8 us | 1.2 us |
-| model_cutoff | within 3 % | no figure | | |
+The channel holds no logic: the trim code is four static pins, so no logic testbench, OpenROAD
+flow or logic fault applies.
 
-The lock's offset row runs its 30 samples at tt; the project row offset_corners holds the same
-limit at ss and ff. The lock holds noise, supply current and transimpedance at tt. model_cutoff has no figure: the Verilog-A model is not built yet (listed). At 105 C with the
-tt and ss models ngspice finds no operating point for some states (the npn13G2 model, see
-`docs/failures.md`); the trim bench then measures those states from a transient with small
-photocurrent tones, which agree with .ac within 0.13 % in cutoff and 0.09 dB at 20 MHz where both
-work. In this run that was one state at tt and none at ss.
-
-The drawn core alone (`signoff/filter_core.toml`, SIGNOFF PASS in the same run): zero DRC errors,
-an LVS match, 297 x 341 um (101,170 um2), and its cutoff with ideal 10 uA tails of 2.027 MHz at tt,
-2.418 at ss and 1.755 at ff from the extraction (row core_cutoff, 1.72 to 2.46 MHz). The layout
-is drawn by `layout/filter_core.tcl`; `docs/filter_core_layout.png` shows it.
-
-Records outside CI (`docs/studies.md`, `docs/crossings.md`, each naming its netlists and commit):
-VDBA1's offset alone (schematic), the trim search over 20 mismatch samples a corner (extracted
-core; no sample untrimmable), and the crossings (extracted core).
+Records outside CI, each naming its netlists and commit: `docs/studies.md` (VDBA1's offset alone,
+trim yield over mismatch), `docs/crossings.md`, `docs/budget.md` (the error budget's runs) and
+`docs/model_records.md` (trim sweep, response, pattern and steps on the model).
 
 ## Use
 
-Required tools: ngspice 45, xschem, Magic, KLayout's Python module (`$PYTHON_EXE`), GNU make,
+Required tools: ngspice 45, xschem, Magic, OpenVAF, KLayout's Python module (`$PYTHON_EXE`), GNU make,
 Python 3 with the packages in `requirements.txt`,
 the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
 whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
@@ -106,10 +77,13 @@ corner, then the open list):
     make test
 
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
+`make model` compiles the Verilog-A model with OpenVAF into `build/models/`;
 `make layout` draws the filter core with Magic (kit PCells written by KLayout from `$PYTHON_EXE`)
 into `build/layout/` and extracts it. `make test` took 7.8 minutes on 8 idle cores (measured
-once, not a timed test). `make vdba1_mismatch`, `make trim_yield` and `make crossings` are the
-records outside CI; each keeps its log in `build/studies/`.
+once, not a timed test). `make vdba1_mismatch`, `make trim_yield`, `make crossings`, `make budget`,
+`make budget_cutoff` and `make model-records` are the records outside CI; each keeps its log in
+`build/studies/`. `make datasheet` rewrites the datasheet's table of rows and its response plot
+from the last `make test`.
 
 ## Contents
 
@@ -118,12 +92,13 @@ records outside CI; each keeps its log in `build/studies/`.
 | `xschem/` | leaf cells: `tia`, `vdba`, `cap_array`, `bias`, `dac`, each a schematic and a symbol, with the reason for each size beside the device |
 | `spice/` | the levels above them: `filter_core` (three VDBAs, the capacitor array and the clamps; drawn) and `channel` (the IP, with its estimated wire loads) |
 | `layout/` | the Magic Tcl script that draws `filter_core`, and the KLayout script that writes the kit PCells it places |
-| `benches/` | ngspice decks and the command benches (trim, thd, noise, psrr, tia_loop, vce) with their plumbing |
-| `studies/` | configurations of the records outside CI: VDBA1's offset, trim yield, crossings |
+| `models/` | the channel's Verilog-A model |
+| `benches/` | ngspice decks and the command benches (trim, thd, noise, psrr, tia_loop, vce, model) with their plumbing |
+| `studies/` | configurations and scripts of the records outside CI, and the datasheet's generators |
 | `tolvane/` | Python: Mason's gain formula on the filter's signal-flow graph, capacitor values and predistortion, ngspice raw-file readers, the figures (cutoff, attenuation, gain error, THD, integrated noise, windows and fits of transients) |
 | `tests/` | pytest tests, typed test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`tolvane.toml` for the channel, `filter_core.toml` for the drawn core), the locked limits (a copy) and the open list |
-| `docs/` | the review table, the log of design failures, the studies and crossings, the layout picture |
+| `docs/` | the datasheet, the review table, the log of design failures, the records outside CI, the plots |
 
 ## The Python tool
 

@@ -156,3 +156,21 @@ Each entry is a failure met while designing, its cause and the fix that went int
   Cause not found (the extracted npn13G2 carry no selft=0). Fix: nodesets between the typical and
   cold states.
 
+
+## model
+
+- The first model bench put the TIA's closed loop as one pole, fitted to its phase at the cutoff,
+  and each stage's excess phase as a pole fitted to the transconductance's phase alone: the model's
+  cutoff lay 6.9 % under the transistors' at tt. Cause: the TIA's closed loop behaves as a pole pair
+  (about 6.5 MHz, Q 0.67); the single pole that gives its 26 degrees at 1.94 MHz drops its gain by
+  0.8 dB there, against 0.06 dB on the transistors. The z nodes also showed a negative real part
+  at the cutoff (about -3 uS on z1, from the coupling between stages), which the transconductance's
+  phase does not see. Fix: the TIA as a pole pair fitted in magnitude and phase at the cutoff, and
+  C_z and the excess pole fitted to each stage's whole w / (v_p - v_n) there; 0.3 % or better at
+  every corner and at codes 0, 7 and 15.
+- With the planted fault on VDBA2's DAC leg, the model bench's settle transient stopped at a step of
+  the trim code from 7 to 0 (timestep too small in VDBA1's p-side npn13G2; the model's thermal node
+  took NaN). Fix: each checked code settles from its own supply ramp.
+- Settled from its own ramp, code 0 at ss (-40 C) was still 1.9 mV off at 30 us, and its Newton
+  point lay 2.36 mV from that reading, so the bench withheld its figures. Fix: each checked code is
+  held for three segments and read at the last.
