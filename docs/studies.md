@@ -50,3 +50,9 @@ untrimmable.
 The channel's output offset over mismatch samples with one block's mismatch alone, its systematic
 part split at the TIA's nodes, and the output noise by block, on the schematic netlists: recorded in
 `budget.md`.
+
+## Cutoff budget (make budget_cutoff)
+
+The trim bench at tt, ss and ff on the extracted and on the schematic core, and over fixed-seed
+mismatch samples at tt with the bias cell's mismatch alone (30) and with every device's (20), on
+the schematic netlists: the cutoff error by source, recorded in `budget.md`, section Cutoff.
