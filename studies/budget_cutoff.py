@@ -11,7 +11,6 @@ the model's code sweep; the schematic core against the extracted; the untrimmed 
 mismatch samples. Exits non-zero when a run, a figure or a line is missing, after printing what it
 could."""
 
-import math
 import re
 import statistics
 import sys
