@@ -38,11 +38,12 @@ so no logic testbench, OpenROAD flow or logic fault applies to it.
 ## Function
 
 At DC, out = vref + Zt x Iph + Vos, with Zt the TIA's feedback rppd Rf (2.0 kOhm) and Vos the TIA's
-and VDBA1's offsets; VDBA2 and VDBA3 sit inside the filter's loop and add no DC error. The response
-from photocurrent to out is Zt times a third-order lowpass: the TIA's closed-loop pole pair (about
-6.5 MHz, Q 0.67), its passive output pole Ro Co (about 5 MHz, 10 kOhm and 3.1 pF) and the
-Butterworth filter, whose three stages are predistorted for the TIA's poles and for each stage's
-excess phase. The figures are in the model section below.
+and VDBA1's offsets; VDBA2 and VDBA3 sit inside the filter's loop and add almost no DC error. From
+photocurrent to out the signal passes Zt with the TIA's closed-loop pole pair (about 6.5 MHz, Q
+0.67), the TIA's passive output pole Ro Co (about 5 MHz, 10 kOhm and 3.1 pF) and the third-order
+Butterworth filter, whose capacitor array keeps the ideal 4 : 2 : 1 ratio (32 : 16 : 8 units). The
+TIA's poles and the stages' excess phase leave the gain at 1 MHz within 0.18 dB of the ideal
+filter's (row gain_1mhz). The model section below gives the poles at each corner.
 
 Each VDBA's transconductance is I_T / (2 V_T) with I_T = k V_T ln 8 / R_B from the bias core, so
 g_m and the cutoff depend on R_B and the capacitors and not on the thermal voltage. The DAC sets
@@ -53,8 +54,7 @@ temperature. At the process corners the trim bench chose codes 8 (tt), 14 (ss) a
 mismatch samples a corner the codes ran from 2 to 15 (`studies.md`, trim yield).
 
 The supply current is 234 uA in the dark at tt; the photocurrent adds to it, because the TIA's
-output stage sources it from vdd. At power-up, out follows the filter's slowest stage; it settles within 13 us
-of the end of a 10 us supply ramp at every corner.
+output stage sources it from vdd. At power-up, out settles within 13 us of the end of a 10 us supply ramp at every corner.
 
 ## Characteristics
 
@@ -97,8 +97,8 @@ Figures from make test on 694f6d1. Where a row runs at several temperatures, sup
 
 The three stretch rows are missed. The untrimmed cutoff spreads from 1.56 to 2.46 MHz over the
 corners because R_B and the capacitors move +/-10 % each; the trim removes this. The transimpedance
-moves with Rf at the resistor corners by the same +/-10 %, which the host calibrates with the
-photodiode's responsivity. The PSRR at 100 kHz is 35.6 to 39.4 dB.
+moves with Rf at the resistor corners by the same +/-10 %, which a calibration in the host must
+take out. The PSRR at 100 kHz is 35.6 to 39.4 dB.
 
 The model_cutoff row compares the Verilog-A model's cutoff with the transistors' at codes 0, 7 and
 15 and prints the worst of the three. The drawn filter core alone (`signoff/filter_core.toml`, same
