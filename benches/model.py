@@ -256,6 +256,9 @@ def main():
         if name in UNITS:
             label, scale = UNITS[name]
             print(f"{label} = {value * scale:.5g}")
+    # the three tails are equal copies of the DAC's output; the Butterworth shape needs them so
+    mean = sum(found[f"gm{i}"] for i in STAGES) / len(STAGES)
+    print(f"gm_match_pct = {max(abs(found[f'gm{i}'] / mean - 1) for i in STAGES) * 100:.4g}")
     print(f"fc_model_mhz = {fc_model / 1e6:.5g}")
     print(f"fc_transistors_mhz = {fc_transistors / 1e6:.5g}")
     for code, error in sorted(errors.items()):

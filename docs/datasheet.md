@@ -101,7 +101,8 @@ moves with Rf at the resistor corners by the same +/-10 %, which a calibration i
 take out. The PSRR at 100 kHz is 35.6 to 39.4 dB.
 
 The model_cutoff row compares the Verilog-A model's cutoff with the transistors' at codes 0, 7 and
-15 and prints the worst of the three. The drawn filter core alone (`signoff/filter_core.toml`, same
+15 and prints the worst of the three. The project row gm_match holds the three VDBAs'
+transconductances, which the model bench measures in place, within 2 % of their mean. The drawn filter core alone (`signoff/filter_core.toml`, same
 run) passes DRC and LVS and meets its own row, core_cutoff, with ideal 10 uA tails: 2.027 MHz at tt,
 2.418 at ss and 1.755 at ff (1.72 to 2.46 MHz).
 
@@ -252,7 +253,8 @@ schematics with estimated wire loads; the channel's area is not known yet.
 SIGNOFF PASS is signed off. Planted faults check that the checks catch real slips: a capacitor ratio
 and a feedback sign in the Python tool, a cutoff in radians and a truncated AC file in the readers,
 the bias core's start-up device with its gate on vdd (bias_startup fails), VDBA2's fixed DAC leg
-drawn at the reference diode's size (in scratch runs of the patched copy at tt the model bench read
-gm2 30 % high, 246 against 189 uS, and gain_1mhz was -0.85 dB against its 0.5 dB limit), and one capacitor unit of C1 wired to z2 in the layout (LVS fails).
+drawn at the reference diode's size (the model bench reads gm2 30 % high, 246 against 189 uS at
+tt, and the project row gm_match fails at 18 %; in `make test` on 694f6d1, where the fault was
+aimed at gain_1mhz, that row failed at -0.72 to -1.03 dB over every corner and temperature), and one capacitor unit of C1 wired to z2 in the layout (LVS fails).
 The review table (`review.md`), the design failures (`failures.md`) and the studies outside CI
 (`studies.md`, `crossings.md`, `budget.md`, `model_records.md`) hold the rest.
