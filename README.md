@@ -43,14 +43,17 @@ in use they carry no current.
 
 `docs/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
 the run that made it, the error budget (offset, noise and cutoff by source), the Verilog-A model
-and the plots. Its figures come from `make test` on commit 694f6d1 (the filter core's Magic
-extraction with the tia, bias and dac schematics), which ended in SIGNOFF PASS for the drawn core and
-SIGNOFF OPEN for the channel, with only the datasheet open at the time. Every binding row is met at
-every corner, among them the trimmed cutoff (1.971 to 2.087 MHz, limit 1.84 to 2.16), 61.0 dB at
-20 MHz (at least 52), the offset (-5.05 to +6.06 mV worst, limit 8), 61.2 uVrms of noise (at most
-150), 234 uA of supply current (at most 400), and the model's cutoff within 0.3 % of the
-transistors' (within 3). The three stretch rows (untrimmed cutoff, transimpedance at the resistor
-corners, PSRR) are missed and reported.
+and the plots. Its figures come from `.ci/run` on a clean clone of commit 97a28df with an empty
+HOME and nothing beside the clone (the filter core's Magic extraction with the tia, bias and dac
+schematics; 11.5 minutes on 8 cores), which ended in SIGNOFF PASS for both configurations with
+nothing open; `make test` on 694f6d1 gave the same figures for
+every row it had (gm_match came after it). Every binding row is met at every
+corner, among them the trimmed cutoff (1.971 to 2.087 MHz, limit 1.84 to 2.16), 61.0 dB at 20 MHz
+(at least 52), the offset (-5.05 to +6.06 mV worst, limit 8), 61.2 uVrms of noise (at most 150),
+234 uA of supply current (at most 400), and the model's cutoff within 0.3 % of the transistors'
+(within 3). The three stretch rows (untrimmed cutoff, transimpedance at the resistor corners, PSRR)
+are missed and reported. `signoff run --release` of both configurations on 97a28df, beside the
+locked limits, also ended in SIGNOFF PASS (10 minutes).
 
 The channel holds no logic: the trim code is four static pins, so no logic testbench, OpenROAD
 flow or logic fault applies.
@@ -79,7 +82,7 @@ corner, then the open list):
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
 `make model` compiles the Verilog-A model with OpenVAF into `build/models/`;
 `make layout` draws the filter core with Magic (kit PCells written by KLayout from `$PYTHON_EXE`)
-into `build/layout/` and extracts it. `make test` took 7.8 minutes on 8 idle cores (measured
+into `build/layout/` and extracts it. `.ci/run` took 11.5 minutes on 8 idle cores (measured
 once, not a timed test). `make vdba1_mismatch`, `make trim_yield`, `make crossings`, `make budget`,
 `make budget_cutoff` and `make model-records` are the records outside CI; each keeps its log in
 `build/studies/`. `make datasheet` rewrites the datasheet's table of rows and its response plot

@@ -88,11 +88,12 @@ mismatch rows give mean - 3 sigma and mean + 3 sigma of 30 fixed-seed samples.
 | model_cutoff | model.fc_err_pct | within +/-3 % | -0.2497 | -0.2691 | -0.2712 |
 | npn_vbe_rev | vce.vbe_rev_max_v | at most 0.9 V | 0.4742 | 0.5365 | 0.4033 |
 | offset_corners, mean and 3sigma of 30 samples | offset.vos_mv | within +/-8 mV |  | -4.028 to 4.537 | -5.048 to 6.06 |
+| gm_match | model.gm_match_pct | at most 2 % | 0.003392 | 0.002673 | 0.003691 |
 | settle | channel.settle_us | at most 20 us | 4.591 | 12.81 | 0.1259 |
 | modulation_shift | channel.mod_shift_mv | at most 1 mV | 0.5103 | 0.9655 | 0.3375 |
 | overload_recovery | channel.recovery_us | at most 10 us | 1.805 | 2.825 | 1.178 |
 
-Figures from make test on 694f6d1. Where a row runs at several temperatures, supplies or light levels at a corner, the cell gives the least and the greatest figure.
+Figures from the .ci/run on a clean clone of 97a28df. Where a row runs at several temperatures, supplies or light levels at a corner, the cell gives the least and the greatest figure.
 <!-- end of rows -->
 
 The three stretch rows are missed. The untrimmed cutoff spreads from 1.56 to 2.46 MHz over the

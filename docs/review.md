@@ -18,7 +18,7 @@ commit named in the row or in the README.
 | R5 | An off pair device's collector floats to 1.8 to 2.2 V VCE at power-up | high | cascode gates follow the tail node (pmos follower on the tail plus a diode matched to the cascode) | npn_vce over ramps dark and under 300 uA and photocurrent steps, every npn13G2 found from the netlists | in CI |
 | R6 | TIA phase margin is lowest in the dark; Zo of the output in series with Rf | medium | Cf across Rf; cascode-fed compensation (see failures) | tia_phase_margin: Tian probe between iin and fb at 0 and 300 uA, the lower printed | in CI |
 | R7 | Power-up with 300 uA of light reverse-biases VDBA1's n-side emitter by 1.1 to 1.2 V | high | nmos diode clamps to out from vin (and from w1, w2 for VCE; see V4) in the filter core | npn_vbe_rev (project row, 0.9 V) in the stress bench | in CI: 0.54 V worst (ss) |
-| R8 | Mirror poles at 50 to 100 MHz and the out pole raise the cutoff 2 to 5 %; a low-frequency model misses 3 % | medium | mirror pole of 150 MHz or more (198 MHz at tt); the model and the predistortion carry each stage's excess delay | model_cutoff | in CI (make test on 694f6d1): the model bench measures each stage's excess phase in place, as a pole at 50 / 76 / 229 MHz (VDBA1 / 2 / 3, tt; 46 to 233 MHz over the corners), and the model's cutoff lies within 0.3 % of the transistors' at codes 0, 7 and 15 at every corner |
+| R8 | Mirror poles at 50 to 100 MHz and the out pole raise the cutoff 2 to 5 %; a low-frequency model misses 3 % | medium | mirror pole of 150 MHz or more (198 MHz at tt); the model and the predistortion carry each stage's excess delay | model_cutoff | in CI (.ci/run on 97a28df): the model bench measures each stage's excess phase in place, as a pole at 50 / 76 / 229 MHz (VDBA1 / 2 / 3, tt; 46 to 233 MHz over the corners), and the model's cutoff lies within 0.3 % of the transistors' at codes 0, 7 and 15 at every corner |
 | R9 | Code 8 gave 1.0167 I0; quantisation quoted at mid-range hid 2.2 to 2.5 % steps at low codes | medium | code 7 = 0.9967 I0 at tt (block run); the trim bench prints the code chosen at each corner | cutoff_trimmed | in CI: codes 14 (ss), 8 (tt), 3 (ff) printed; DAC now 0.692 + 0.044 x code (V7) |
 | R10 | npn13G2 self-heating stalls ramp transients at ss | medium | selft=0 on every npn13G2 instance, reason beside it | the ramp benches (channel, idd, startup, vce) complete at ss | in CI |
 | R11 | Overload vin reaches 1.87 V, not 1.75 V, and VBE at -40 C is 0.79 V | low | overload need only be safe and recover | stress bench (safe); recovery after an overload step | safe in CI; recovery after 300 uA in CI (overload_recovery, project row): 2.8 us worst, ss |
