@@ -10,12 +10,12 @@ so the transconductance to z is G = v_zA / (v_dA v_zB - v_dB v_zA) and the z nod
 Y = G v_dA / v_zA. One amp into the pair's tail node (E) gives the emitter conductance of one
 side, g_m = -1 / (v_p + v_n - 2 v_e), hence alpha = G / g_m. One amp into w_i (C) gives the
 follower's output resistance, w = beta v_z + r_o i, and run A's w / z its pole on the w node.
-Low-frequency values are read at 1 kHz, poles and capacitances at the transistors' cutoff."""
+These are read at 1 kHz, the w pole at the transistors' cutoff. C_z and the excess pole are then
+set so that the model's stage gives run A's w / v_d at the cutoff in magnitude and phase, and the
+TIA's closed loop is the pole pair that gives its response there."""
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy
 
