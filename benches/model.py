@@ -23,6 +23,7 @@ from tolvane import measure
 
 from .harness import (ROOT, BenchError, Environment, State, fixture, main_guard, read, report, settle,
                       solve, trim_levels)
+from .trim import dac_share
 
 CODE = 7
 LIGHT_UA = 75
@@ -38,10 +39,6 @@ GU = 1e-3
 MODEL = ROOT / "build" / "models" / "tolvane_channel.osdi"
 SOURCE = ROOT / "models" / "tolvane_channel.va"
 
-# tail current of a code, in units of the bias core's I0
-DAC_FIXED = 0.692
-DAC_UNIT = 0.044
-
 STAGES = (1, 2, 3)
 P_NET = {1: "xdut.vin", 2: "xdut.xcore.w1", 3: "xdut.xcore.w2"}
 W_NET = {1: "xdut.xcore.w1", 2: "xdut.xcore.w2", 3: "out"}
@@ -53,10 +50,6 @@ TIA_NET = "xdut.xtia.oa"
 INJECTIONS = {**{f"iz{i}": Z_NET[i] for i in STAGES}, **{f"iw{i}": W_NET[i] for i in STAGES},
               **{f"ie{i}": TAIL_NET[i] for i in STAGES}}
 RUNS = {"a": "ipd", **{name: name for name in INJECTIONS}}
-
-
-def dac_share(code):
-    return DAC_FIXED + DAC_UNIT * code
 
 
 def saved():
@@ -179,20 +172,24 @@ def parameters(plots, state, fc_hz):
     return found
 
 
+def model_deck(title, found, code, vdd, temp, analyses, light=f"dc {LIGHT_UA}u ac 1"):
+    """A deck of the Verilog-A model with its parameters in the transistors' fixture."""
+    values = " ".join(f"{name}={value:.9g}" for name, value in sorted(found.items()))
+    dut = "nchan vdd 0 iin vref out t0 t1 t2 t3 channel_model"
+    circuit = fixture("dc {vdd}", "dc 1.2", light, trim_levels(code, "{vdd}"), dut)
+    # the model has no bias core, so the fixture's replica of R_B goes
+    lines = [line for line in circuit.replace("{vdd}", f"{vdd:g}").splitlines() if "rrep" not in line]
+    return "\n".join([title, *lines, f".model channel_model tolvane_channel {values}", f".temp {temp:g}",
+                      ".control", "set num_threads=1", "set filetype=ascii", f"pre_osdi {MODEL}", *analyses,
+                      ".endc", ".end", ""])
+
+
 def model_response(env, found, code, tag="model"):
     """.ac of the Verilog-A model in the transistors' fixture: (frequencies, out per amp)."""
     if not MODEL.exists() or MODEL.stat().st_mtime < SOURCE.stat().st_mtime:
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing or older than its source: run make model")
-    values = " ".join(f"{name}={value:.9g}" for name, value in sorted(found.items()))
-    dut = "nchan vdd 0 iin vref out t0 t1 t2 t3 channel_model"
-    circuit = fixture("dc {vdd}", "dc 1.2", f"dc {LIGHT_UA}u ac 1", trim_levels(code, "{vdd}"), dut)
-    # the model has no bias core, so the fixture's replica of R_B goes
-    circuit = "\n".join(line for line in circuit.replace("{vdd}", f"{env.vdd:g}").splitlines()
-                         if "rrep" not in line)
-    text = "\n".join([f"tolvane model: code {code}", circuit, f".model channel_model tolvane_channel {values}",
-                      f".temp {env.temp:g}", ".control", "set filetype=ascii", f"pre_osdi {MODEL}", "op",
-                      SWEEP, f"write {tag}.raw v(out)", ".endc", ".end", ""])
-    env.run(tag, text)
+    env.run(tag, model_deck(f"tolvane model: code {code}", found, code, env.vdd, env.temp,
+                            ["op", SWEEP, f"write {tag}.raw v(out)"]))
     plot = read(env, f"{tag}.raw", "ac")
     return plot.scale.real, plot["v(out)"]
 

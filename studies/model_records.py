@@ -23,13 +23,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-from benches.harness import ROOT, fixture, trim_levels  # noqa: E402
+from benches.harness import ROOT, trim_levels  # noqa: E402
+from benches.model import MODEL, model_deck  # noqa: E402
 from tolvane import measure  # noqa: E402
 from tolvane.spice import SpiceOutputError, read_plot  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 LIMITS = ROOT / "signoff" / "tolvane.limits.toml"
-MODEL = ROOT / "build" / "models" / "tolvane_channel.osdi"
 GENERATOR = "studies/model_records.py"
 NGSPICE_AT_ONCE = 3
 
@@ -117,17 +117,12 @@ class Corner:
         return self.commit + (" with uncommitted changes in " + ", ".join(self.dirty) if self.dirty else "")
 
     def deck(self, title, code, analyses, light="dc 75u ac 1", include=None):
-        values = " ".join(f"{name}={value:.9g}" for name, value in sorted(self.parameters.items()))
-        dut = "nchan vdd 0 iin vref out t0 t1 t2 t3 channel_model"
-        circuit = fixture("dc {vdd}", "dc 1.2", light, trim_levels(code, "{vdd}"), dut)
-        # the model has no bias core: the fixture's replica of R_B goes, as in the model bench
-        lines = [line for line in circuit.replace("{vdd}", f"{self.vdd:g}").splitlines() if "rrep" not in line]
+        text = model_deck(f"tolvane model records, {self.name}: {title}", self.parameters, code, self.vdd,
+                          self.temp, analyses, light)
         if include:
-            lines = [f".include {include}" if line.startswith("ipd ") else line for line in lines]
-        return "\n".join([f"tolvane model records, {self.name}: {title}", *lines,
-                          f".model channel_model tolvane_channel {values}", f".temp {self.temp:g}", ".control",
-                          "set num_threads=1", "set filetype=ascii", f"pre_osdi {MODEL}", *analyses, ".endc",
-                          ".end", ""])
+            text = "\n".join(f".include {include}" if line.startswith("ipd ") else line
+                              for line in text.splitlines())
+        return text
 
     def run(self, name, text):
         (self.folder / f"{name}.sp").write_text(text)
