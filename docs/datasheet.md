@@ -43,14 +43,16 @@ photocurrent to out the signal passes Zt with the TIA's closed-loop pole pair (a
 0.67), the TIA's passive output pole Ro Co (about 5 MHz, 10 kOhm and 3.1 pF) and the third-order
 Butterworth filter, whose capacitor array keeps the ideal 4 : 2 : 1 ratio (32 : 16 : 8 units). The
 TIA's poles and the stages' excess phase leave the gain at 1 MHz within 0.18 dB of the ideal
-filter's (row gain_1mhz). The model section below gives the poles at each corner.
+filter's (row gain_1mhz). The pole figures are the model bench's at tt on the extracted core
+(`model_records.md`, run on 53875d0), which gives them at each corner.
 
 Each VDBA's transconductance is I_T / (2 V_T) with I_T = k V_T ln 8 / R_B from the bias core, so
 g_m and the cutoff depend on R_B and the capacitors and not on the thermal voltage. The DAC sets
 every tail current to (0.692 + 0.044 x code) of the core's I0, from 0.692 at code 0 to 1.352 at
 code 15 (1.000 at code 7): about 4.4 % of the nominal cutoff a step. The code is chosen per die at
 test as the code whose cutoff lies nearest 2.0 MHz at 27 C; the cutoff then holds over supply and
-temperature. At the process corners the trim bench chose codes 8 (tt), 14 (ss) and 3 (ff); over 20
+temperature. At the process corners the trim bench chose codes 8 (tt), 14 (ss) and 3 (ff) in the run of the
+table below; over 20
 mismatch samples a corner the codes ran from 2 to 15 (`studies.md`, trim yield).
 
 The supply current is 234 uA in the dark at tt; the photocurrent adds to it, because the TIA's
@@ -240,7 +242,8 @@ model's level does not move with the modulation; the transistors' modulation_shi
 
 ## Layout
 
-Only the filter core is drawn (`layout/filter_core.tcl`, Magic): 297 x 341 um (101,170 um2). It
+Only the filter core is drawn (`layout/filter_core.tcl`, Magic): 297 x 341 um (101,170 um2, from
+`signoff/filter_core.toml` in the run of the table above). It
 holds the three VDBAs, each with its npn pair in a common-centroid array of 8 + 8 devices, the
 capacitor array of 56 unit cap_cmim cells (32 : 16 : 8) in common centroid inside a ring of 34
 dummies, and the nmos clamps, with vin and out routed apart. The TIA, bias core and DAC are
@@ -254,8 +257,10 @@ schematics with estimated wire loads; the channel's area is not known yet.
 SIGNOFF PASS is signed off. Planted faults check that the checks catch real slips: a capacitor ratio
 and a feedback sign in the Python tool, a cutoff in radians and a truncated AC file in the readers,
 the bias core's start-up device with its gate on vdd (bias_startup fails), VDBA2's fixed DAC leg
-drawn at the reference diode's size (the model bench reads gm2 30 % high, 246 against 189 uS at
-tt, and the project row gm_match fails at 18 %; in `make test` on 694f6d1, where the fault was
-aimed at gain_1mhz, that row failed at -0.72 to -1.03 dB over every corner and temperature), and one capacitor unit of C1 wired to z2 in the layout (LVS fails).
+drawn at the reference diode's size (on the patched copy the model bench read gm2 246 against
+189 uS at tt in a scratch run; in the run of the table the project row gm_match failed at 18.2 to
+18.3 % at every corner; in `make test` on 694f6d1, where the fault was aimed at gain_1mhz, that row
+failed at -0.72 to -1.03 dB over every corner and temperature), and one capacitor unit of C1 wired
+to z2 in the layout (LVS fails; extracted core).
 The review table (`review.md`), the design failures (`failures.md`) and the studies outside CI
 (`studies.md`, `crossings.md`, `budget.md`, `model_records.md`) hold the rest.
