@@ -22,20 +22,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  || { cat build/netlist/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-# the drawn filter core: GDS, the netlist LVS compares it with, Magic's extraction
-layout: build/layout/filter_core.gds build/netlist/filter_core.spice
-	signoff extract signoff/filter_core.toml filter_core
+# the drawn blocks: each is layout/BLOCK.tcl, placing the kit PCells that layout/BLOCK.pcells lists
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-build/layout/pcells.gds: layout/pcells.py
-	@mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/pcells.py $@
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/netlist/%.spice)
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
+
+# the kit's PCell library writes fixed files in the temporary folder when it loads: each block's
+# PCells are written with a temporary folder of their own, one block at a time (flock)
+.SECONDARY: $(DRAWN:%=build/layout/pcells_%.gds)
+build/layout/pcells_%.gds: layout/%.pcells layout/pcells.py
+	@mkdir -p build/layout/tmp_$*
+	TMPDIR=$(CURDIR)/build/layout/tmp_$* flock build/layout/pcells.lock $(KLAYOUT_PYTHON) layout/pcells.py $< $@
 
 # magic exits 0 after a Tcl error, so the GDS is removed first and checked after
-build/layout/filter_core.gds: layout/filter_core.tcl build/layout/pcells.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl build/layout/pcells_%.gds
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/filter_core.tcl build/layout \
-	  </dev/null >build/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@: not written"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@: not written"; exit 1; }
 
 # Magic extracts no isolbox, so the LVS netlist of vdba leaves it out (lvs_ignore)
 build/netlist/lvs/vdba.spice: xschem/vdba.sch xschem/vdba.sym
@@ -49,11 +53,14 @@ build/netlist/lvs/vdba.spice: xschem/vdba.sch xschem/vdba.sym
 build/netlist/filter_core.spice: spice/filter_core.spice build/netlist/lvs/vdba.spice build/netlist/cap_array.spice
 	cat $^ >$@
 
-layout-png: build/layout/filter_core.gds
+# a picture of each drawn block for the documents
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds
 	$(KLAYOUT_PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
 	  view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.set_config("text-visible", "false"); \
 	  view.max_hier(); view.zoom_fit(); \
-	  view.save_image(sys.argv[3], 600, 800)' $< $(LAYER_PROPERTIES) docs/filter_core_layout.png
+	  view.save_image(sys.argv[3], 600, 800)' $< $(LAYER_PROPERTIES) $@
 
 # the channel's Verilog-A model; the bench that sets its parameters loads it from here
 model: build/models/tolvane_channel.osdi
@@ -66,30 +73,32 @@ build/models/tolvane_channel.osdi: models/tolvane_channel.va
 # that run, e.g. make datasheet SIGNOFF_RUN="make test on 694f6d1"
 datasheet:
 	@test -n "$(SIGNOFF_RUN)" || { echo "datasheet: name the run, SIGNOFF_RUN=\"make test on COMMIT\""; exit 1; }
-	$(PYTHON) -m studies.datasheet_rows build/signoff/tolvane/spec/values.csv docs/datasheet.md "$(SIGNOFF_RUN)"
-	$(PYTHON) -m studies.response_plot build/signoff/tolvane/spec/trim docs/response.png "$(SIGNOFF_RUN)"
+	$(PYTHON) -m studies.datasheet_rows build/signoff/tolvane/spec/values.csv doc/datasheet.md "$(SIGNOFF_RUN)"
+	$(PYTHON) -m studies.response_plot build/signoff/tolvane/spec/trim doc/response.png "$(SIGNOFF_RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the channel bench at typical, printing its figures
-channel: netlists
+# the main job: the channel bench at typical, printing its figures; it simulates the drawn blocks'
+# extractions, so it builds them first
+channel: netlists layout
 	signoff sim signoff/tolvane.toml channel --corner tt
 
+# every configuration: each drawn block alone, then the channel
+CONFIGS := $(DRAWN:%=signoff/%.toml) signoff/tolvane.toml
+
 signoff: netlists layout model
-	signoff run signoff/filter_core.toml
-	signoff run signoff/tolvane.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; test $$status = 0
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# the tests of the README: Python tests, then the whole sign-off of both configurations, then what
+# the tests of the README: Python tests, then the whole sign-off of every configuration, then what
 # stands open
 test: netlists layout model
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/filter_core.toml; core=$$?; \
-	signoff run signoff/tolvane.toml; status=$$?; \
-	$(MAKE) --no-print-directory pending; test $$core = 0 && test $$status = 0
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; test $$status = 0
 
 # records outside CI: each prints its figures and keeps its log in build/studies
 build/studies:
@@ -115,7 +124,7 @@ crossings: netlists layout | build/studies
 	  done; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
-# the offset and noise budget by block, on the schematic netlists (docs/budget.md): the offset
+# the offset and noise budget by block, on the schematic netlists (doc/budget.md): the offset
 # bench with one block's mismatch alone, 30 samples at tt and ff (4 at a time), a run with none
 # to show that the switch acts, the dark offset split at its nodes, and the noise split by block
 BUDGET_BLOCKS := tia pair mirror rest all
@@ -148,9 +157,9 @@ budget_split: build/budget/all/tia.spice | build/studies
 
 # the total output noise density of the budget_split run
 noise_density: budget_split
-	$(PYTHON) -m studies.noise_plot build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw docs/noise_density.png
+	$(PYTHON) -m studies.noise_plot build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw doc/noise_density.png
 
-# the cutoff budget (docs/budget.md): the trim bench at tt, ss and ff on the extracted core and on
+# the cutoff budget (doc/budget.md): the trim bench at tt, ss and ff on the extracted core and on
 # the schematic core (--schematic), two runs at a time; at tt, 30 samples with the bias cell's
 # mismatch alone and 20 with every device's, on the schematic netlists, two samples at a time (the
 # trim bench runs two ngspice at once, so at most four run); then the table
@@ -184,9 +193,9 @@ budget_cutoff_samples: build/budget/all/tia.spice | build/studies
 	  done; \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
-# records of the Verilog-A model (docs/model_records.md): the model bench at each corner, three at
+# records of the Verilog-A model (doc/model_records.md): the model bench at each corner, three at
 # once, each with the commit it ran on; then trim sweep, response, pattern and steps on the model
-# from each run's parameters, the plots into docs
+# from each run's parameters, the plots into doc
 MODEL_RECORD_CORNERS := tt ss ff
 
 model-records: netlists layout model | build/studies
@@ -200,7 +209,7 @@ model-records: netlists layout model | build/studies
 	  done; \
 	  for pid in $$pids; do wait $$pid || status=1; done; \
 	  for corner in $(MODEL_RECORD_CORNERS); do cat build/records/model_$$corner.log; done; \
-	  $(PYTHON) -m studies.model_records build/records docs || status=1; \
+	  $(PYTHON) -m studies.model_records build/records doc || status=1; \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 clean:

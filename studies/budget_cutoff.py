@@ -1,6 +1,6 @@
 """The cutoff budget's tables from the runs of make budget_cutoff.
 
-    python3 studies/budget_cutoff.py build/budget/cutoff [docs/model_records.md]
+    python3 studies/budget_cutoff.py build/budget/cutoff [doc/model_records.md]
 
 Reads the trim bench's command.log of each run: the figures it printed ("name = value") and its
 lines per state ("trim: code C, L uA at T C by M: fc F MHz" and "trim: search at 27 C, code C, 75
@@ -215,7 +215,7 @@ def main(argv):
     errors = []
     model = None
     try:
-        model = model_sweep(Path(argv[1] if len(argv) == 2 else "docs/model_records.md"))
+        model = model_sweep(Path(argv[1] if len(argv) == 2 else "doc/model_records.md"))
     except (OSError, ValueError, SummaryError) as err:
         errors.append(f"model sweep: {err}")
     errors += corners_part(runs, model)

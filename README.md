@@ -41,7 +41,7 @@ in use they carry no current.
 
 ## Results
 
-`docs/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
+`doc/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
 the run that made it, the error budget (offset, noise and cutoff by source), the Verilog-A model
 and the plots. Its figures come from `.ci/run` on a clean clone of commit 97a28df with an empty
 HOME and nothing beside the clone (the filter core's Magic extraction with the tia, bias and dac
@@ -58,9 +58,9 @@ locked limits, also ended in SIGNOFF PASS (10 minutes).
 The channel holds no logic: the trim code is four static pins, so no logic testbench, OpenROAD
 flow or logic fault applies.
 
-Records outside CI, each naming its netlists and commit: `docs/studies.md` (VDBA1's offset alone,
-trim yield over mismatch), `docs/crossings.md`, `docs/budget.md` (the error budget's runs) and
-`docs/model_records.md` (trim sweep, response, pattern and steps on the model).
+Records outside CI, each naming its netlists and commit: `doc/studies.md` (VDBA1's offset alone,
+trim yield over mismatch), `doc/crossings.md`, `doc/budget.md` (the error budget's runs) and
+`doc/model_records.md` (trim sweep, response, pattern and steps on the model).
 
 ## Use
 
@@ -101,7 +101,7 @@ from the last `make test`.
 | `tolvane/` | Python: Mason's gain formula on the filter's signal-flow graph, capacitor values and predistortion, ngspice raw-file readers, the figures (cutoff, attenuation, gain error, THD, integrated noise, windows and fits of transients) |
 | `tests/` | pytest tests, typed test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`tolvane.toml` for the channel, `filter_core.toml` for the drawn core), the locked limits (a copy) and the open list |
-| `docs/` | the datasheet, the review table, the log of design failures, the records outside CI, the plots |
+| `doc/` | the datasheet, the review table, the log of design failures, the records outside CI, the plots |
 
 ## The Python tool
 

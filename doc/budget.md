@@ -107,7 +107,7 @@ the bias cell's follower source for VDBA1 MPbuf1_1 (11.9 uV), R_B (10.5 uV) and 
 
 ![output noise density](noise_density.png)
 
-`docs/noise_density.png` (made by `make noise_density` with `studies/noise_plot.py` from the same
+`doc/noise_density.png` (made by `make noise_density` with `studies/noise_plot.py` from the same
 run) is the total output density from 100 Hz to 3.98 MHz, the last point of the decade sweep that
 stops short of 4 MHz: 445 nV/rtHz at 100 Hz (flicker), a floor of 29.6 nV/rtHz near 200 kHz, and a
 peak of 53 nV/rtHz near 1.78 MHz, just under the cutoff.

@@ -11,9 +11,9 @@ commit named in the row or in the README.
 
 | # | Failing case | Severity | Fix | Test or run | State |
 |---|---|---|---|---|---|
-| R1 | A one-device-a-side VDBA1 gives an offset of 11 mV (3 sigma) at tt, over the 8 mV row; the kit draws mismatch per npn13G2 instance | high | VDBA pairs of 8 separate unit devices a side; TIA input pair 140 um2 a device | offset row, 30 fixed-seed samples; a mismatch run of VDBA1 alone at tt and ff | offset row in CI: -4.47 to +5.14 mV at tt; VDBA1 alone (make vdba1_mismatch, schematic): -5.15 to +4.01 mV at tt and -6.33 to +5.03 mV at ff, over the 3.9 / 4.9 mV the budget gives it (docs/studies.md) |
+| R1 | A one-device-a-side VDBA1 gives an offset of 11 mV (3 sigma) at tt, over the 8 mV row; the kit draws mismatch per npn13G2 instance | high | VDBA pairs of 8 separate unit devices a side; TIA input pair 140 um2 a device | offset row, 30 fixed-seed samples; a mismatch run of VDBA1 alone at tt and ff | offset row in CI: -4.47 to +5.14 mV at tt; VDBA1 alone (make vdba1_mismatch, schematic): -5.15 to +4.01 mV at tt and -6.33 to +5.03 mV at ff, over the 3.9 / 4.9 mV the budget gives it (doc/studies.md) |
 | R2 | VDBA1's n input couples vin into out; the filter alone reaches 39 to 43 dB at 20 MHz | high | Cf across Rf; VDBA3 follower gm of 1 mS or more; vin and out routed apart; every AC row is photocurrent to out | attenuation_20mhz at every corner and temperature; filter_atten_20mhz_db printed by the trim bench | in CI: 61.0 dB worst, met at every corner and temperature; the filter alone 47.6 to 50.9 dB; see V1, V2 |
-| R3 | One-to-eight single devices give a bias-core sigma of 5.1 %, more than the DAC can trim | high | bias core of 4 against 32 separate devices; DAC -28 % to +32 % with code 7 = 1.00 | cutoff rows; a trim search over mismatch samples (make target) | cutoff_trimmed met at every corner and temperature (codes 8, 14, 3); make trim_yield: 20 samples a corner, none untrimmable (docs/studies.md) |
+| R3 | One-to-eight single devices give a bias-core sigma of 5.1 %, more than the DAC can trim | high | bias core of 4 against 32 separate devices; DAC -28 % to +32 % with code 7 = 1.00 | cutoff rows; a trim search over mismatch samples (make target) | cutoff_trimmed met at every corner and temperature (codes 8, 14, 3); make trim_yield: 20 samples a corner, none untrimmable (doc/studies.md) |
 | R4 | A dead bias reads as a start-up ratio of 1.0, and a dead channel passes noise and supply current | high | ib_ratio against V_T ln 8 / R_B from a replica rppd; every bench prints ib_ua and withholds its figure outside 4 to 20 uA | bias_startup at every corner; the planted fault startup_off | both in CI |
 | R5 | An off pair device's collector floats to 1.8 to 2.2 V VCE at power-up | high | cascode gates follow the tail node (pmos follower on the tail plus a diode matched to the cascode) | npn_vce over ramps dark and under 300 uA and photocurrent steps, every npn13G2 found from the netlists | in CI |
 | R6 | TIA phase margin is lowest in the dark; Zo of the output in series with Rf | medium | Cf across Rf; cascode-fed compensation (see failures) | tia_phase_margin: Tian probe between iin and fb at 0 and 300 uA, the lower printed | in CI |
@@ -27,9 +27,9 @@ commit named in the row or in the README.
 | V1 | Three quarters of out's 20 MHz ripple bypassed the filter through VDBA1's common emitter; filter alone 47.6 dB | high | the TIA's output pole (V2); no capacitor on VDBA1's tail | attenuation_20mhz at every corner, temperature and light level; filter_atten_20mhz_db printed | in CI: 61.0 dB worst (target 56) |
 | V2 | The TIA rejected nothing at 20 MHz in the dark: its Rf Cf pole lies above its loop crossover | high | rppd Ro 10 kOhm and cap_cmim Co 3.1 pF after the op-amp, about 5 MHz with VDBA1's input | attenuation_20mhz; tia_phase_margin with Ro and Co in place | in CI: 61.0 dB; phase margin 69.7 deg worst (ff) |
 | V3 | Under the 20 MHz square VDBA1's input carried about +/-100 mV and out's mean moved 3.3 mV | medium | V2 cuts the swing at VDBA1 | project row modulation_shift (1.0 mV) in the channel bench | in CI: 0.97 mV worst (ss), met with 3 % margin |
-| V4 | Plain .op failed at every corner: the VDBAs' npn13G2 p-n clamps cycled VBIC's junction limiting | high | clamps removed; nmos diode clamps from vin, w1 and w2 to out; AC benches take Newton from a settle transient (gmin or source stepping where Newton cycles, never the transient fallback), checked within 2 mV; project row settle | op_err_mv printed by every AC bench; settle | in CI: op_err_mv 0.45 mV worst; settle 12.8 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (docs/failures.md): trim measures those from a tone transient |
+| V4 | Plain .op failed at every corner: the VDBAs' npn13G2 p-n clamps cycled VBIC's junction limiting | high | clamps removed; nmos diode clamps from vin, w1 and w2 to out; AC benches take Newton from a settle transient (gmin or source stepping where Newton cycles, never the transient fallback), checked within 2 mV; project row settle | op_err_mv printed by every AC bench; settle | in CI: op_err_mv 0.45 mV worst; settle 12.8 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient |
 | V5 | Benches gated only on the bias window; the THD bench ran at code 7 and 108.7 mV peak | high | every bench fits its own transimpedance and checks its settled levels within 30 mV, drift and recovery; thd runs its own code search, sets 100 mV from its fit and checks its mean and fundamental | a copy with VDBA2's tail cut (scratch, not a CI fault) withheld every figure of channel, vce, idd, startup, offset and dc; thd at every corner | stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -47.8 dBc worst (ss, 99.8 mV) |
-| V6 | VDBA mirror in triode at tt; XMPF's n-well on z; isolbox junctions | medium | cascodes at the mirror's density, R1 130 um; mirror 20/0.8 for offset; XMPF 4/1 with its bulk on its source; the isolbox stays in the schematic (lvs_ignore in the drawn core's LVS netlist) | block runs (docs/failures.md); offset row | mirror 0.255 (ff) to 0.28 V (ss) across at 20/0.8 (block run, schematic, ideal 10 uA tail); the extracted core carries no isolation diodes (about 113 fF each, w to vdd), noted |
+| V6 | VDBA mirror in triode at tt; XMPF's n-well on z; isolbox junctions | medium | cascodes at the mirror's density, R1 130 um; mirror 20/0.8 for offset; XMPF 4/1 with its bulk on its source; the isolbox stays in the schematic (lvs_ignore in the drawn core's LVS netlist) | block runs (doc/failures.md); offset row | mirror 0.255 (ff) to 0.28 V (ss) across at 20/0.8 (block run, schematic, ideal 10 uA tail); the extracted core carries no isolation diodes (about 113 fF each, w to vdd), noted |
 | V7 | With V2's pole the ss part at -7.8 % bias-core mismatch needs x1.340; code 15 gave x1.32 | medium | DAC 0.692 I0 plus 0.044 I0 units (0.692 to 1.352) | cutoff_trimmed; trim_yield | in CI: codes 14, 8, 3; trim_yield: ss codes 11 to 15 over 20 samples, none untrimmable |
 | V8 | The transient trim bench took 16 to 18 minutes and timed out on a loaded machine | high | .ac and .noise from the solvable operating point | whole sign-off time | make test about 7 minutes on 8 idle cores; a trim run at 105 C with tone states about 3.5 minutes |
 | R12 | A tail capacitor on VDBA1 modulates gm at 200 kHz (THD -36 to -38 dBc) | high | no tail capacitor | thd at every corner; attenuation_20mhz | in CI: thd -47.8 dBc worst; attenuation 61.0 dB |

@@ -10,7 +10,7 @@ and dac schematics, at the corner's process, supply and temperature. They are ou
 The target builds the netlists, the drawn core and the model, runs the model bench at tt, ss and ff
 at once (`signoff sim signoff/tolvane.toml model --corner C --out build/records/model_C`), writes
 the commit each ran on to `build/records/tree_C.txt`, then runs `python3 -m studies.model_records
-build/records docs`. The script reads each corner's `model_parameters.txt`, runs ngspice on the
+build/records doc`. The script reads each corner's `model_parameters.txt`, runs ngspice on the
 model alone in the bench's fixture (photodiode current source with 2 pF, vref through 100 Ohm, 2 pF
 ADC load on out, trim pins through 1 kOhm), writes its decks, raw files and tables to
 `build/records/model_records/` and `build/records/model_records.md`, and draws the three plots

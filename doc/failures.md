@@ -61,7 +61,7 @@ Each entry is a failure met while designing, its cause and the fix that went int
   from MOS mismatch with 10/0.4 devices, 1.27 mV from the npn pair (30 fixed seeds each, block run).
   Fix: mirror 20/0.8 (16 um2 a device), MOS part 0.63 mV. The pair's part stays; VDBA1 is now
   1.53 mV (tt) and 1.89 mV (ff), over the 3.9 / 4.9 mV (3 sigma) the budget gives it
-  (make vdba1_mismatch, recorded in docs/studies.md).
+  (make vdba1_mismatch, recorded in doc/studies.md).
 - The VDBA1-alone offset deck's cold operating point failed for 1 to 2 of 30 mismatch draws.
   Fix: nodesets near the typical state.
 
