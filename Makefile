@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal
 
 all: netlists
 
@@ -123,6 +123,22 @@ crossings: netlists layout | build/studies
 	    signoff sim studies/crossings.toml $$bench --corner $$corner || status=1; \
 	  done; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
+
+# the filter's in-band large-signal limit (doc/studies.md): at tt and ss together, each with the
+# commit it ran on
+LARGE_SIGNAL_CORNERS := tt ss
+
+large_signal: netlists layout | build/studies
+	set -o pipefail; { status=0; pids=""; \
+	  for corner in $(LARGE_SIGNAL_CORNERS); do \
+	    { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } \
+	      >build/studies/large_signal_tree_$$corner.txt; \
+	    signoff sim studies/large_signal.toml large_signal --corner $$corner --out build/studies/large_signal_$$corner \
+	      >build/studies/large_signal_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  for pid in $$pids; do wait $$pid || status=1; done; \
+	  for corner in $(LARGE_SIGNAL_CORNERS); do cat build/studies/large_signal_$$corner.log; done; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 # the offset and noise budget by block, on the schematic netlists (doc/budget.md): the offset
 # bench with one block's mismatch alone, 30 samples at tt and ff (4 at a time), a run with none

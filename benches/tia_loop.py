@@ -10,7 +10,7 @@ from .harness import (BenchError, Environment, State, levels_above, main_guard, 
 
 LEVELS_UA = (0, 300)
 CODE = 7
-SWEEP = "ac dec 40 10k 1g"
+SWEEP = "ac dec 40 0.1 1g"
 DUT = "xdut vdd 0 iin vref out t0 t1 t2 t3 fb channel_open"
 
 # Tian's probe between the photodiode node and the op-amp's input: voltage injection, then current

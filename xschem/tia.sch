@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 600 0 0 {name=l_Mb_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 630 0 1 {name=l_Mb_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l_Mb_b sig_type=std_logic lab=vss}
 T {W/L 20/2 diode: 10 uA, VGS 0.72 V} 60 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=Mt w=20u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=Mt w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l_Mt_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 600 0 0 {name=l_Mt_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 320 630 0 1 {name=l_Mt_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l_Mt_b sig_type=std_logic lab=vss}
-T {tail 1:1, 10 uA; Vdsat ~0.1 V} 360 640 0 0 0.2 0.2 {}
+T {tail 2:1, 20 uA; Vdsat ~0.1 V} 360 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=Mbc w=5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l_Mbc_d sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 580 600 0 0 {name=l_Mbc_g sig_type=std_logic lab=ibias}
@@ -31,36 +31,36 @@ C {lab_pin.sym} 620 630 0 1 {name=l_Mbc_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l_Mbc_b sig_type=std_logic lab=vss}
 T {1:4, 2.5 uA for vcp} 660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 350 0 0 {name=M1 w=50u l=2.8u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 320 0 1 {name=l_M1_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 320 0 1 {name=l_M1_d sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 350 0 0 {name=l_M1_g sig_type=std_logic lab=fb}
-C {lab_pin.sym} 220 380 0 1 {name=l_M1_s sig_type=std_logic lab=tail}
+C {lab_pin.sym} 220 380 0 1 {name=l_M1_s sig_type=std_logic lab=s1}
 C {lab_pin.sym} 220 350 0 1 {name=l_M1_b sig_type=std_logic lab=vss}
-T {140 um2: offset 3 sigma < 3 mV; gm/Id ~20} 260 390 0 0 0.2 0.2 {}
+T {140 um2: offset 3 sigma < 3 mV; 10 uA, gm/Id ~17} 260 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 350 0 0 {name=M2 w=50u l=2.8u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 320 0 1 {name=l_M2_d sig_type=std_logic lab=x}
+C {lab_pin.sym} 420 320 0 1 {name=l_M2_d sig_type=std_logic lab=d2}
 C {lab_pin.sym} 380 350 0 0 {name=l_M2_g sig_type=std_logic lab=vref}
-C {lab_pin.sym} 420 380 0 1 {name=l_M2_s sig_type=std_logic lab=tail}
+C {lab_pin.sym} 420 380 0 1 {name=l_M2_s sig_type=std_logic lab=s2}
 C {lab_pin.sym} 420 350 0 1 {name=l_M2_b sig_type=std_logic lab=vss}
-T {pair to M1, tail >= 0.37 V at ss} 460 390 0 0 0.2 0.2 {}
+T {pair to M1, tail >= 0.32 V at ss} 460 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=M3c w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 180 0 1 {name=l_M3c_d sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 150 0 0 {name=l_M3c_g sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 220 120 0 1 {name=l_M3c_s sig_type=std_logic lab=c1}
 C {lab_pin.sym} 220 150 0 1 {name=l_M3c_b sig_type=std_logic lab=vdd}
-T {cascode: low-Z node c2 for Cc} 260 190 0 0 0.2 0.2 {}
+T {mirror cascode} 260 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=M4c w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 180 0 1 {name=l_M4c_d sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 150 0 0 {name=l_M4c_g sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 420 120 0 1 {name=l_M4c_s sig_type=std_logic lab=c2}
 C {lab_pin.sym} 420 150 0 1 {name=l_M4c_b sig_type=std_logic lab=vdd}
-T {wide: gm 1/Cc path, damps local loop} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide: small VSD at 10 uA} 460 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -20 0 1 {name=l_M3_d sig_type=std_logic lab=c1}
 C {lab_pin.sym} 180 -50 0 0 {name=l_M3_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 -80 0 1 {name=l_M3_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -50 0 1 {name=l_M3_b sig_type=std_logic lab=vdd}
-T {mirror 10/2: VSD 0.23 V} 260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=10u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 20/2: VSD 0.21 V at ss} 260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -20 0 1 {name=l_M4_d sig_type=std_logic lab=c2}
 C {lab_pin.sym} 380 -50 0 0 {name=l_M4_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 -80 0 1 {name=l_M4_s sig_type=std_logic lab=vdd}
@@ -85,13 +85,14 @@ C {lab_pin.sym} 920 630 0 1 {name=l_M6_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l_M6_b sig_type=std_logic lab=vss}
 T {sink 3.6:1, 36 uA standing} 960 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=Rz w=1u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 220 0 0 {name=l_Rz_p sig_type=std_logic lab=c2}
+C {lab_pin.sym} 700 220 0 0 {name=l_Rz_p sig_type=std_logic lab=d2}
 C {lab_pin.sym} 700 280 0 0 {name=l_Rz_m sig_type=std_logic lab=cz}
 T {rppd 0.33 k in Cc path} 760 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=Cc w=28u l=28u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l_Cc_p sig_type=std_logic lab=cz}
 C {lab_pin.sym} 700 430 0 0 {name=l_Cc_m sig_type=std_logic lab=oa}
-T {1.2 pF into cascode c2: GBW, Zo/10} 760 440 0 0 0.2 0.2 {}
+T {1.2 pF into the nmos cascode's source d2, a node on vss's side: supply ripple
+no longer reaches x through Cc (PSRR); GBW, Zo/10} 760 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cm w=14u l=14u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 800 120 0 0 {name=l_Cm_p sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 180 0 0 {name=l_Cm_m sig_type=std_logic lab=oa}
@@ -112,3 +113,41 @@ C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=Co w=45.5u l=45.5u model=cap_cmim 
 C {lab_pin.sym} 1650 270 0 0 {name=l_Co_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 1650 330 0 0 {name=l_Co_m sig_type=std_logic lab=vss}
 T {3.1 pF: with VDBA1's input, output pole 5.0 MHz at tt, 12 dB at 20 MHz} 1710 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 470 0 0 {name=Rs1 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 440 0 0 {name=l_Rs1_p sig_type=std_logic lab=s1}
+C {lab_pin.sym} 200 500 0 0 {name=l_Rs1_m sig_type=std_logic lab=tail}
+T {rppd 5 k: 50 mV across linearises the pair, so 20 MHz error at fb is not rectified} 260 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 470 0 0 {name=Rs2 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 440 0 0 {name=l_Rs2_p sig_type=std_logic lab=s2}
+C {lab_pin.sym} 400 500 0 0 {name=l_Rs2_m sig_type=std_logic lab=tail}
+T {as Rs1; gm 2x by current, halved by Rs} 460 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M1n w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 220 0 1 {name=l_M1n_d sig_type=std_logic lab=a}
+C {lab_pin.sym} 180 250 0 0 {name=l_M1n_g sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 220 280 0 1 {name=l_M1n_s sig_type=std_logic lab=d1}
+C {lab_pin.sym} 220 250 0 1 {name=l_M1n_b sig_type=std_logic lab=vss}
+T {cascode: pair drains held near 1.0 V} 260 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=M2n w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 1 {name=l_M2n_d sig_type=std_logic lab=x}
+C {lab_pin.sym} 380 250 0 0 {name=l_M2n_g sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 420 280 0 1 {name=l_M2n_s sig_type=std_logic lab=d2}
+C {lab_pin.sym} 420 250 0 1 {name=l_M2n_b sig_type=std_logic lab=vss}
+T {cascode: low-Z node d2 for Cc} 460 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 150 0 0 {name=Mpc2 w=1u l=2.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 180 0 1 {name=l_Mpc2_d sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 980 150 0 0 {name=l_Mpc2_g sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1020 120 0 1 {name=l_Mpc2_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 150 0 1 {name=l_Mpc2_b sig_type=std_logic lab=vdd}
+T {1.25 uA for vcn off Mpc} 1060 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 350 0 0 {name=Mcd1 w=2u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 320 0 1 {name=l_Mcd1_d sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 980 350 0 0 {name=l_Mcd1_g sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1020 380 0 1 {name=l_Mcd1_s sig_type=std_logic lab=mcd}
+C {lab_pin.sym} 1020 350 0 1 {name=l_Mcd1_b sig_type=std_logic lab=vss}
+T {two diodes: vcn 1.9..2.0 V, d1 d2 ~1.03 V at every corner} 1060 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 500 0 0 {name=Mcd2 w=2u l=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 1 {name=l_Mcd2_d sig_type=std_logic lab=mcd}
+C {lab_pin.sym} 980 500 0 0 {name=l_Mcd2_g sig_type=std_logic lab=mcd}
+C {lab_pin.sym} 1020 530 0 1 {name=l_Mcd2_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 500 0 1 {name=l_Mcd2_b sig_type=std_logic lab=vss}
+T {off the tail: capacitance there makes the pair rectify} 1060 540 0 0 0.2 0.2 {}
