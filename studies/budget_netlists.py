@@ -17,8 +17,8 @@ KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "
                "rhigh", "rsil", "cap_cmim"}
 PAIR = {f"xq{side}{k}" for side in "pn" for k in range(1, 9)}
 MIRROR = {"xm1", "xm2", "xm3", "xm4"}
-# the dVBE/R core: 4 unit npn13G2 against 32, and R_B
-CORE = {f"xq1_{k}" for k in range(1, 5)} | {f"xq2_{k}" for k in range(1, 33)} | {"xrb"}
+# the dVBE/R core: 4 unit npn13G2 against 32, and R_B (three series stripes)
+CORE = {f"xq1_{k}" for k in range(1, 5)} | {f"xq2_{k}" for k in range(1, 33)} | {"xrb1", "xrb2", "xrb3"}
 
 
 def in_tia(cell, subckt, device):

@@ -201,16 +201,24 @@ C {lab_pin.sym} -320 0 0 0 {name=l199 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -280 30 0 1 {name=l200 sig_type=std_logic lab=rb_m}
 C {lab_pin.sym} -280 0 0 1 {name=l201 sig_type=std_logic lab=vss}
 T {1 unit at I/4: vcasp branch} -240 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RB model=rppd spiceprefix=X body=vss m=1 w=1u l=21.15u b=0}
+C {sg13g2_pr/rppd.sym} 1700 100 0 0 {name=RB1 model=rppd spiceprefix=X body=vss m=1 w=1u l=6.87u b=0}
 C {lab_pin.sym} 1700 70 0 1 {name=l204 sig_type=std_logic lab=rb_p}
-C {lab_pin.sym} 1700 130 0 1 {name=l205 sig_type=std_logic lab=rb_m}
-T {r_b 1u/21.15u b=0: 5.50 k, 10.0 uA at 27 C tt;
+C {lab_pin.sym} 1700 130 0 1 {name=l205 sig_type=std_logic lab=rb_1}
+C {sg13g2_pr/rppd.sym} 1700 500 0 0 {name=RB2 model=rppd spiceprefix=X body=vss m=1 w=1u l=6.87u b=0}
+C {lab_pin.sym} 1700 470 0 1 {name=l206 sig_type=std_logic lab=rb_1}
+C {lab_pin.sym} 1700 530 0 1 {name=l207 sig_type=std_logic lab=rb_2}
+C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=RB3 model=rppd spiceprefix=X body=vss m=1 w=1u l=6.87u b=0}
+C {lab_pin.sym} 1700 670 0 1 {name=l210 sig_type=std_logic lab=rb_2}
+C {lab_pin.sym} 1700 730 0 1 {name=l211 sig_type=std_logic lab=rb_m}
+T {r_b: 3 series stripes 1u/6.87u b=0, drawn as unit stripes: 5.505 k,
+0.02 % over one 1u/21.15u stripe; 10.0 uA at 27 C tt;
 model dVBE is 1.023 V_T ln8 there, so 2.3 % over V_T ln8 / 10 uA} 1760 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=RE model=rppd spiceprefix=X body=vss m=1 w=1u l=2u b=0}
+C {sg13g2_pr/rppd.sym} 1700 300 0 0 {name=RE model=rppd spiceprefix=X body=vss m=1 w=3.17u l=6.87u b=0}
 C {lab_pin.sym} 1700 270 0 1 {name=l208 sig_type=std_logic lab=rb_m}
 C {lab_pin.sym} 1700 330 0 1 {name=l209 sig_type=std_logic lab=vss}
 T {0.58 k common emitter: lifts rb_m off vss
-for the r_b probe; common to both legs, not in dVBE} 1760 290 0 0 0.25 0.25 {}
+for the r_b probe; common to both legs, not in dVBE;
+3.17u/6.87u: r_b's unit length, 0.07 % under the 1u/2u it replaced} 1760 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -250 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=10u l=1u}
 C {lab_pin.sym} 20 -280 0 1 {name=l212 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -20 -250 0 0 {name=l213 sig_type=std_logic lab=g1}
