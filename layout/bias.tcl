@@ -1,7 +1,7 @@
 set block bias
 source [file join [file dirname [info script]] draw.tcl]
 
-# the shared procedures' taps are drawn here by hand
+# gates calls a tap; every net here is wired by hand
 proc tap {net x y} {}
 
 # a plain label, not a port
@@ -13,6 +13,18 @@ proc mark {name layer x1 y1 x2 y2} {
 # vias from metal lo up to metal hi at one point
 proc stack {x y lo hi} {
     for {set k $lo} {$k < $hi} {incr k} { v$k $x $y }
+}
+
+# strips ks of a mos at x (active from y0) joined on metal2 at y, out to xe
+proc join_strips {x l ks y0 y xe} {
+    set xs {}
+    foreach k $ks {
+        set xk [strip_x $x $l $k]
+        if {$y < $y0} { vwire m1 $xk [expr {$y - 0.2}] $y0 0.16 }
+        v1 $xk $y
+        lappend xs $xk
+    }
+    hwire m2 $y [tcl::mathfunc::min $xe {*}$xs] [tcl::mathfunc::max $xe {*}$xs]
 }
 
 # thick-oxide well tie: its oxide bridges the pmos units beside it
@@ -42,6 +54,12 @@ proc gates_low {ytop devices} {
 }
 
 load bias -silent
+
+# heights over the array: nmos, resistors, mirror row, cascode row
+set yn 53.8
+set yr 52.5
+set ym 60.8
+set yc [expr {$ym + 4.8}]
 
 # npn array: q1 (1) at the centre of 6 x 6, q2 (2) around it, a ring of
 # dummies (D) and q3 (3) in the ring's top row; rows top first
@@ -162,38 +180,28 @@ for {set r 0} {$r < 8} {incr r} {
 
 # the lines, from the lowest row up to where each is taken
 set top [expr {$yt + 0.4}]
-set line_top [dict create 1 [list c2 53.3 rb_p $top] 3 {vb 52.9 rb_m 52.22} 5 [list rb_p 59.65 c2 $top]]
+set line_top [dict create 1 [list c2 [expr {$yn - 0.5}] rb_p $top] \
+    3 [list vb [expr {$yn - 0.9}] rb_m [expr {$yr - 0.28}]] 5 [list rb_p [expr {$yr + 7.15}] c2 $top]]
 dict for {g nets} $line {
     dict for {net dx} $nets {
         vwire m3 [expr {[gap_x $g] + $dx}] [expr {[yc 1] - 1.34}] [dict get $line_top $g $net]
     }
 }
-vwire m3 $c3_x [expr {[yc 7] + 0.93}] 53.3
+vwire m3 $c3_x [expr {[yc 7] + 0.93}] [expr {$yn - 0.5}]
 
-# nmos above the array: m2, m1 (diode), m5 on one gate bar g1
-set yn 53.8
+# nmos above the array: m2, m1 (diode), m5 on one gate bar g1; each
+# source to its line from the array
 set m2 [list 13.0 1.0 2 5]
 set m1 [list 24.5 1.0 2 5]
 set m5 [list 30.4 1.0 1 2.5]
 place nhv_10_1_2 13.0 $yn
 place nhv_10_1_2 24.5 $yn
 place nhv_25_1 30.4 $yn
-foreach k {0 2} {
-    set x [strip_x 13.0 1.0 $k]
-    vwire m1 $x [expr {$yn - 0.7}] $yn 0.16
-    v1 $x [expr {$yn - 0.5}]
-    set x [strip_x 24.5 1.0 $k]
-    vwire m1 $x [expr {$yn - 1.1}] $yn 0.16
-    v1 $x [expr {$yn - 0.9}]
-}
-hwire m2 [expr {$yn - 0.5}] [strip_x 13.0 1.0 0] [strip_x 13.0 1.0 2]
+join_strips 13.0 1.0 {0 2} $yn [expr {$yn - 0.5}] [line_x 1 c2]
 v2 [line_x 1 c2] [expr {$yn - 0.5}]
-hwire m2 [expr {$yn - 0.9}] [strip_x 24.5 1.0 0] [strip_x 24.5 1.0 2]
+join_strips 24.5 1.0 {0 2} $yn [expr {$yn - 0.9}] [line_x 3 vb]
 v2 [line_x 3 vb] [expr {$yn - 0.9}]
-set x [strip_x 30.4 1.0 0]
-vwire m1 $x [expr {$yn - 0.7}] $yn 0.16
-v1 $x [expr {$yn - 0.5}]
-hwire m2 [expr {$yn - 0.5}] $x $c3_x
+join_strips 30.4 1.0 {0} $yn [expr {$yn - 0.5}] $c3_x
 v2 $c3_x [expr {$yn - 0.5}]
 gates g1 $yn [list $m2 $m1 $m5]
 set yg [expr {$yn + 5.4}]
@@ -201,7 +209,6 @@ vwire m1 [strip_x 24.5 1.0 1] [expr {$yn + 4.8}] $yg 0.16
 
 # r_b as three unit stripes, then re (as long, wider), dummies at the
 # ends; r_b's ends are rb_p (top of rb1) and rb_m (bottom of rb3)
-set yr 52.5
 set stripes {}
 set x 38.0
 foreach cell {rppd_1_687 rppd_1_687 rppd_1_687 rppd_1_687 rppd_317_687 rppd_1_687} w {1.0 1.0 1.0 1.0 3.17 1.0} {
@@ -250,9 +257,7 @@ set out {s xs buf1 ib_buf1 tia ib_tia dac iref_dac b vgp a g1 buf3 ib_buf3 buf2 
 set track {ib_buf3 0.9 g1 1.55 vgp 2.2 iref_dac 2.85 ib_tia 3.5}
 set pins {ib_buf1 ib_tia iref_dac ib_buf3 ib_buf2}
 set cellw {4 4 1.4 14 2 2}
-set ym 60.8
 set ymt [expr {$ym + 4.0}]
-set yc [expr {$ym + 4.8}]
 set ytop [expr {$yc + 5.1}]
 proc slot_x {k} { return [expr {3.68 + 3.04 * $k}] }
 set mirrors {}
@@ -335,9 +340,7 @@ vwire m4 $xvgp [expr {$yn + 0.6}] [expr {$yc + 2.2}]
 vwire m4 $xg1 [expr {$yn + 2.2}] [expr {$yc + 1.55}]
 # vgp: mirror gate bar and m2's drain
 stack $xvgp [expr {$ym - 0.38}] 1 4
-set x [strip_x 13.0 1.0 1]
-v1 $x [expr {$yn + 0.6}]
-hwire m2 [expr {$yn + 0.6}] $x $xvgp
+join_strips 13.0 1.0 {1} $yn [expr {$yn + 0.6}] $xvgp
 stack $xvgp [expr {$yn + 0.6}] 2 4
 # g1: the nmos gate bar
 stack $xg1 $yg 1 4
@@ -351,46 +354,57 @@ stack $x [expr {$yn + 1.4}] 1 3
 hwire m3 [expr {$yn + 1.4}] $xvc $x
 v3 $xvc [expr {$yn + 1.4}]
 
-# start-up: mb (vcasp diode) and ms (g1 from vdd while xs is low) in the
-# well's foot, mlk down the left edge
+# start-up: ms (g1 from vdd while xs is low) and mb (vcasp diode) in the
+# well's foot, sources on the dummy's strip; mlk down the left edge
 set xm [slot_x 0]
-place phv_1_2 $xm 55.3
-place phv_1_45 $xm 57.5
-rect nwell [expr {$xm - 0.62}] 54.68 [expr {$xm + 5.18 + 0.62}] $ym
-set xsv [strip_x [slot_x 0] 2.0 0]
+set yms 55.3
+set ymb 57.5
+place phv_1_2 $xm $yms
+place phv_1_45 $xm $ymb
+rect nwell [expr {$xm - 0.62}] [expr {$yms - 0.62}] [expr {$xm + 5.18 + 0.62}] $ym
+set xsv [strip_x $xm 2.0 0]
 vwire m1 $xsv 52.25 $ym 0.3
-# mb's gate and drain
+# mb: gate and drain on vcasp
 set xg [finger_x $xm 4.5 0]
 set xd [strip_x $xm 4.5 1]
-rect poly [expr {$xg - 0.3}] 58.6 [expr {$xg + 0.3}] 59.1
-rect pc [expr {$xg - 0.08}] 58.82 [expr {$xg + 0.08}] 58.98
-hwire m1 58.9 [expr {$xg - 0.13}] [expr {$xd + 0.08}]
-vwire m1 $xd 58.5 59.05 0.16
-stack $xvc 58.9 1 4
-# ms: gate to xs, drain to g1
+set y [expr {$ymb + 1.4}]
+rect poly [expr {$xg - 0.3}] [expr {$ymb + 1.1}] [expr {$xg + 0.3}] [expr {$y + 0.2}]
+rect pc [expr {$xg - 0.08}] [expr {$y - 0.08}] [expr {$xg + 0.08}] [expr {$y + 0.08}]
+hwire m1 $y [expr {$xg - 0.13}] [expr {$xd + 0.08}]
+vwire m1 $xd [expr {$ymb + 1.0}] [expr {$y + 0.15}] 0.16
+stack $xvc $y 1 4
+# ms: gate on xs, drain to g1
 set xg [finger_x $xm 2.0 0]
-rect poly [expr {$xg - 0.3}] 54.7 [expr {$xg + 0.3}] 55.2
-rect pc [expr {$xg - 0.08}] 54.82 [expr {$xg + 0.08}] 54.98
-rect m1 [expr {$xg - 0.2}] 54.7 [expr {$xg + 0.2}] 55.1
-stack $xg 54.9 1 3
+set y [expr {$yms - 0.4}]
+rect poly [expr {$xg - 0.3}] [expr {$y - 0.2}] [expr {$xg + 0.3}] [expr {$yms - 0.1}]
+rect pc [expr {$xg - 0.08}] [expr {$y - 0.08}] [expr {$xg + 0.08}] [expr {$y + 0.08}]
+rect m1 [expr {$xg - 0.2}] [expr {$y - 0.2}] [expr {$xg + 0.2}] [expr {$y + 0.2}]
+stack $xg $y 1 3
+set yxs $y
 set x [strip_x $xm 2.0 1]
-stack $x 56.0 1 4
-hwire m3 56.0 $x $xg1
-v3 $xg1 56.0
+set y [expr {$yms + 0.7}]
+stack $x $y 1 4
+hwire m3 $y $x $xg1
+v3 $xg1 $y
 
-# mlk: 50 um long, turned along the array's left tie
+# mlk: 50 um long, turned along the array's left tie; drain (xs) at the
+# top, gate to vdd beside it, source to the tie at the foot
 set xk 0.85
-place nhv_03_50 $xk 51.6 90
-rect poly 1.33 50.6 1.95 51.0
-rect pc 1.56 50.72 1.72 50.88
-rect m1 1.49 50.65 1.79 50.95
-vwire m1 1.64 50.65 52.4
-hwire m1 52.4 1.49 $xsv
-hwire m1 1.07 [expr {$xk + 0.07}] $xl
+set ylk 51.6
+place nhv_03_50 $xk $ylk 90
+set xp [expr {$xk + 0.79}]
+set yp [expr {$ylk - 0.8}]
+rect poly [expr {$xk + 0.48}] [expr {$yp - 0.2}] [expr {$xk + 1.1}] [expr {$yp + 0.2}]
+rect pc [expr {$xp - 0.08}] [expr {$yp - 0.08}] [expr {$xp + 0.08}] [expr {$yp + 0.08}]
+rect m1 [expr {$xp - 0.15}] [expr {$yp - 0.15}] [expr {$xp + 0.15}] [expr {$yp + 0.15}]
+vwire m1 $xp [expr {$yp - 0.15}] [expr {$ylk + 0.8}]
+hwire m1 [expr {$ylk + 0.8}] [expr {$xp - 0.15}] $xsv
+hwire m1 [expr {$ylk - 50.53}] [expr {$xk + 0.07}] $xl
 set xx [expr {$xk + 0.15}]
-stack $xx 51.45 1 3
-vwire m3 $xx 51.45 [expr {$yc + 0.5}]
-hwire m3 54.9 $xx [finger_x $xm 2.0 0]
-hwire m3 [expr {$yc + 0.5}] $xx [strip_x [expr {[slot_x 1] + 1.0}] 1.0 0]
-v2 [strip_x [expr {[slot_x 1] + 1.0}] 1.0 0] [expr {$yc + 0.5}]
+set xo [strip_x [expr {[slot_x 1] + 1.0}] 1.0 0]
+stack $xx [expr {$ylk - 0.15}] 1 3
+vwire m3 $xx [expr {$ylk - 0.15}] [expr {$yc + 0.5}]
+hwire m3 $yxs $xx [finger_x $xm 2.0 0]
+hwire m3 [expr {$yc + 0.5}] $xx $xo
+v2 $xo [expr {$yc + 0.5}]
 finish bias

@@ -219,13 +219,13 @@ C {lab_pin.sym} 1700 330 0 1 {name=l209 sig_type=std_logic lab=vss}
 T {0.58 k common emitter: lifts rb_m off vss
 for the r_b probe; common to both legs, not in dVBE;
 3.17u/6.87u: r_b's unit length, 0.07 % under the 1u/2u it replaced} 1760 290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -250 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=10u l=1u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -250 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=10u l=1u}
 C {lab_pin.sym} 20 -280 0 1 {name=l212 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -20 -250 0 0 {name=l213 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 20 -220 0 1 {name=l214 sig_type=std_logic lab=vb}
 C {lab_pin.sym} 20 -250 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {10u/1u diode: g1 = vb + VGS} 60 -290 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -250 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=10u l=1u}
+T {10u/1u diode in 2 fingers: g1 = vb + VGS} 60 -290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -250 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=10u l=1u}
 C {lab_pin.sym} 620 -280 0 1 {name=l218 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 580 -250 0 0 {name=l219 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 620 -220 0 1 {name=l220 sig_type=std_logic lab=c2}
