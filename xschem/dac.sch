@@ -21,12 +21,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {25 fingers of 2/8 = I0; L 8u keeps a tail within 1 % over 0.3 V} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MF1 w=34.6u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MF1 w=34.56u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {34.6/8: fixed 0.692 I0} 340 -20 0 0 0.2 0.2 {}
+T {34.56/8 in 16 fingers of 2.16 (5 nm grid): fixed 0.6912 I0} 340 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 120 0 0 {name=MB10 w=2.2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 320 90 0 0 {name=l9 sig_type=std_logic lab=it1}
 C {lab_pin.sym} 280 120 0 0 {name=l10 sig_type=std_logic lab=g0}
@@ -51,12 +51,12 @@ C {lab_pin.sym} 280 480 0 0 {name=l22 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 320 510 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 480 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {8 units of 2.2/8 (0.044 I0): bit 3} 340 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MF2 w=34.6u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MF2 w=34.56u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 0 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 620 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {34.6/8: fixed 0.692 I0} 640 -20 0 0 0.2 0.2 {}
+T {34.56/8 in 16 fingers of 2.16 (5 nm grid): fixed 0.6912 I0} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 120 0 0 {name=MB20 w=2.2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 620 90 0 0 {name=l29 sig_type=std_logic lab=it2}
 C {lab_pin.sym} 580 120 0 0 {name=l30 sig_type=std_logic lab=g0}
@@ -81,12 +81,12 @@ C {lab_pin.sym} 580 480 0 0 {name=l42 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 620 510 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 480 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {8 units of 2.2/8 (0.044 I0): bit 3} 640 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MF3 w=34.6u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MF3 w=34.56u l=8u ng=16 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 -30 0 0 {name=l45 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 0 0 0 {name=l46 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 920 30 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {34.6/8: fixed 0.692 I0} 940 -20 0 0 0.2 0.2 {}
+T {34.56/8 in 16 fingers of 2.16 (5 nm grid): fixed 0.6912 I0} 940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 120 0 0 {name=MB30 w=2.2u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 920 90 0 0 {name=l49 sig_type=std_logic lab=it3}
 C {lab_pin.sym} 880 120 0 0 {name=l50 sig_type=std_logic lab=g0}
