@@ -19,7 +19,9 @@ rt2 vdd t2 1k
 rt3 0 t3 1k
 xdut vdd 0 iin vref out t0 t1 t2 t3 channel
 irep 0 rrep 10u
-xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
+xrrep1 rrep rrep_1 0 rppd w=1u l=6.87u b=0 m=1
+xrrep2 rrep_1 rrep_2 0 rppd w=1u l=6.87u b=0 m=1
+xrrep3 rrep_2 0 0 rppd w=1u l=6.87u b=0 m=1
 
 .save v(out) v(vref) v(xdut.vin) v(xdut.xtia.oa) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control

@@ -50,7 +50,9 @@ rt2 t2s t2 1k
 rt3 t3s t3 1k
 {dut}
 irep 0 rrep 10u
-xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
+xrrep1 rrep rrep_1 0 rppd w=1u l=6.87u b=0 m=1
+xrrep2 rrep_1 rrep_2 0 rppd w=1u l=6.87u b=0 m=1
+xrrep3 rrep_2 0 0 rppd w=1u l=6.87u b=0 m=1
 """
 
 # settle transient: supply ramp, then one segment per state; a state is read at its segment's end
@@ -76,9 +78,12 @@ class BenchError(Exception):
 
 
 class Environment:
-    def __init__(self):
+    def __init__(self, folder=None):
         try:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
+            if folder is not None:
+                self.folder = self.folder / folder
+                self.folder.mkdir(exist_ok=True)
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.temp = float(os.environ["SIGNOFF_TEMP"])

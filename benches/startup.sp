@@ -35,7 +35,9 @@ rt3 0 t3 1k
 
 * replica of R_B at the same temperature, and the temperature itself
 irep 0 rrep 10u
-xrrep rrep 0 0 rppd w=1u l=21.15u b=0 m=1
+xrrep1 rrep rrep_1 0 rppd w=1u l=6.87u b=0 m=1
+xrrep2 rrep_1 rrep_2 0 rppd w=1u l=6.87u b=0 m=1
+xrrep3 rrep_2 0 0 rppd w=1u l=6.87u b=0 m=1
 btk tk 0 v=temper+273.15
 rtk tk 0 1meg
 

@@ -262,5 +262,5 @@ drawn at the reference diode's size (on the patched copy the model bench read gm
 18.3 % at every corner; in `make test` on 694f6d1, where the fault was aimed at gain_1mhz, that row
 failed at -0.72 to -1.03 dB over every corner and temperature), and one capacitor unit of C1 wired
 to z2 in the layout (LVS fails).
-The review table (`review.md`), the design failures (`failures.md`) and the studies outside CI
+The review table (`design_review.rst`), the design failures (`failures.md`) and the studies outside CI
 (`studies.md`, `crossings.md`, `budget.md`, `model_records.md`) hold the rest.
