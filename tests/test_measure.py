@@ -157,6 +157,24 @@ def test_phase_margin_needs_a_crossing():
         measure.phase_margin(GRID, two_pole_loop(GRID, gain=1e9, second=1e12))
 
 
+def test_gain_margin_of_three_poles():
+    f = numpy.logspace(1, 10, 9001)
+    s = 1j * f
+    t = 1000 / ((1 + s / 1e3) * (1 + s / 5e6) * (1 + s / 2e7))
+    margin, at = measure.gain_margin(f, t)
+    # the phase is -180 degrees where atan(f/1e3) + atan(f/5e6) + atan(f/2e7) = pi
+    root = f[numpy.argmin(abs(numpy.degrees(numpy.arctan(f / 1e3) + numpy.arctan(f / 5e6)
+                                            + numpy.arctan(f / 2e7)) - 180))]
+    assert at == pytest.approx(root, rel=5e-3)
+    assert margin == pytest.approx(-20 * math.log10(abs(1000 / ((1 + 1j * root / 1e3) * (1 + 1j * root / 5e6)
+                                                              * (1 + 1j * root / 2e7)))), abs=0.05)
+
+
+def test_gain_margin_needs_the_phase_to_reach_minus_180():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(GRID, two_pole_loop(GRID))
+
+
 def uneven_time(stop, points=4001, seed=11):
     rng = numpy.random.default_rng(seed)
     t = numpy.sort(rng.uniform(0, stop, points))

@@ -167,6 +167,26 @@ def phase_margin(freqs, loop):
     return 180 + float(phase[k - 1] + share * (phase[k] - phase[k - 1])), math.exp(crossing)
 
 
+def gain_margin(freqs, loop):
+    """(gain margin in dB, frequency in Hz) where the phase of T, unwrapped from the lowest
+    frequency, first falls through -180 degrees: minus |T| in dB there, log interpolated."""
+    f = _check_axis(freqs, "frequency")
+    t = numpy.asarray(loop, dtype=complex)
+    if len(t) != len(f):
+        raise MeasureError("frequency and loop gain differ in length")
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(t)))
+    if phase[0] <= -180:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees")
+    below = numpy.nonzero(phase <= -180)[0]
+    if not len(below):
+        raise MeasureError("the phase never reaches -180 degrees in the swept range")
+    k = below[0]
+    share = (phase[k - 1] + 180) / (phase[k - 1] - phase[k])
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    magnitude = gain_db(t)
+    return -float(magnitude[k - 1] + share * (magnitude[k] - magnitude[k - 1])), math.exp(x0 + share * (x1 - x0))
+
+
 def _record(time, signal):
     t = _check_axis(time, "time")
     y = numpy.asarray(signal, dtype=float)

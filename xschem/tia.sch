@@ -30,37 +30,37 @@ C {lab_pin.sym} 580 600 0 0 {name=l_Mbc_g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 630 0 1 {name=l_Mbc_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l_Mbc_b sig_type=std_logic lab=vss}
 T {1:4, 2.5 uA for vcp} 660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 350 0 0 {name=M1 w=50u l=2.8u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 350 0 0 {name=M1 w=50u l=2.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 320 0 1 {name=l_M1_d sig_type=std_logic lab=d1}
 C {lab_pin.sym} 180 350 0 0 {name=l_M1_g sig_type=std_logic lab=fb}
 C {lab_pin.sym} 220 380 0 1 {name=l_M1_s sig_type=std_logic lab=s1}
 C {lab_pin.sym} 220 350 0 1 {name=l_M1_b sig_type=std_logic lab=vss}
-T {140 um2: offset 3 sigma < 3 mV; 10 uA, gm/Id ~17} 260 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 350 0 0 {name=M2 w=50u l=2.8u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {140 um2: offset 3 sigma < 3 mV; 10 uA, gm/Id ~17; four fingers for the common-centroid row} 260 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 350 0 0 {name=M2 w=50u l=2.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 320 0 1 {name=l_M2_d sig_type=std_logic lab=d2}
 C {lab_pin.sym} 380 350 0 0 {name=l_M2_g sig_type=std_logic lab=vref}
 C {lab_pin.sym} 420 380 0 1 {name=l_M2_s sig_type=std_logic lab=s2}
 C {lab_pin.sym} 420 350 0 1 {name=l_M2_b sig_type=std_logic lab=vss}
 T {pair to M1, tail >= 0.32 V at ss} 460 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=M3c w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=M3c w=40u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 180 0 1 {name=l_M3c_d sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 150 0 0 {name=l_M3c_g sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 220 120 0 1 {name=l_M3c_s sig_type=std_logic lab=c1}
 C {lab_pin.sym} 220 150 0 1 {name=l_M3c_b sig_type=std_logic lab=vdd}
-T {mirror cascode} 260 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=M4c w=40u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror cascode; four fingers, interleaved with M4c} 260 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=M4c w=40u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 180 0 1 {name=l_M4c_d sig_type=std_logic lab=x}
 C {lab_pin.sym} 380 150 0 0 {name=l_M4c_g sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 420 120 0 1 {name=l_M4c_s sig_type=std_logic lab=c2}
 C {lab_pin.sym} 420 150 0 1 {name=l_M4c_b sig_type=std_logic lab=vdd}
 T {wide: small VSD at 10 uA} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -20 0 1 {name=l_M3_d sig_type=std_logic lab=c1}
 C {lab_pin.sym} 180 -50 0 0 {name=l_M3_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 -80 0 1 {name=l_M3_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -50 0 1 {name=l_M3_b sig_type=std_logic lab=vdd}
-T {mirror 20/2: VSD 0.21 V at ss} 260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=20u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 20/2: VSD 0.21 V at ss; two fingers, interleaved with M4} 260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -20 0 1 {name=l_M4_d sig_type=std_logic lab=c2}
 C {lab_pin.sym} 380 -50 0 0 {name=l_M4_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 -80 0 1 {name=l_M4_s sig_type=std_logic lab=vdd}
@@ -101,25 +101,25 @@ C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=Rf w=2u l=15.2u model=rppd body=vss sp
 C {lab_pin.sym} 1200 270 0 0 {name=l_Rf_p sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1200 330 0 0 {name=l_Rf_m sig_type=std_logic lab=iin}
 T {rppd 2.0 k at 27 C tt} 1260 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=Cf w=75u l=75u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=Cf w=25u l=25u model=cap_cmim spiceprefix=X m=9}
 C {lab_pin.sym} 1350 270 0 0 {name=l_Cf_p sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1350 330 0 0 {name=l_Cf_m sig_type=std_logic lab=iin}
-T {8.5 pF: Rf Cf pole 9.4 MHz} 1410 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=Ro w=1u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8.5 pF: Rf Cf pole 9.4 MHz; nine 25 um units} 1410 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 300 0 0 {name=Ro1 w=1u l=9.295u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l_Ro_p sig_type=std_logic lab=oa}
-C {lab_pin.sym} 1500 330 0 0 {name=l_Ro_m sig_type=std_logic lab=out}
-T {rppd 10 k: 5 x the op-amp's open-loop Zo, so the loop barely sees Co} 1560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=Co w=45.5u l=45.5u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1500 330 0 0 {name=l_Ro_m sig_type=std_logic lab=ro1}
+T {rppd 10 k: four 9.295 um stripes in series, the value of one 38 um stripe with its contact heads; 5 x the op-amp's open-loop Zo, so the loop barely sees Co} 1560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=Co w=22.75u l=22.75u model=cap_cmim spiceprefix=X m=4}
 C {lab_pin.sym} 1650 270 0 0 {name=l_Co_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 1650 330 0 0 {name=l_Co_m sig_type=std_logic lab=vss}
-T {3.1 pF: with VDBA1's input, output pole 5.0 MHz at tt, 12 dB at 20 MHz} 1710 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 470 0 0 {name=Rs1 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.1 pF, four 22.75 um units: with VDBA1's input, output pole 5.0 MHz at tt, 12 dB at 20 MHz} 1710 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 470 0 0 {name=Rs1a w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 440 0 0 {name=l_Rs1_p sig_type=std_logic lab=s1}
-C {lab_pin.sym} 200 500 0 0 {name=l_Rs1_m sig_type=std_logic lab=tail}
-T {rppd 5 k: 50 mV across linearises the pair, so 20 MHz error at fb is not rectified} 260 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 470 0 0 {name=Rs2 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 500 0 0 {name=l_Rs1_m sig_type=std_logic lab=rs1}
+T {rppd 5 k: two 9.365 um stripes in series, the value of one 19 um stripe with its contact heads; 50 mV across linearises the pair, so 20 MHz error at fb is not rectified} 260 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 470 0 0 {name=Rs2a w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 440 0 0 {name=l_Rs2_p sig_type=std_logic lab=s2}
-C {lab_pin.sym} 400 500 0 0 {name=l_Rs2_m sig_type=std_logic lab=tail}
+C {lab_pin.sym} 400 500 0 0 {name=l_Rs2_m sig_type=std_logic lab=rs2}
 T {as Rs1; gm 2x by current, halved by Rs} 460 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M1n w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=l_M1n_d sig_type=std_logic lab=a}
@@ -151,3 +151,18 @@ C {lab_pin.sym} 980 500 0 0 {name=l_Mcd2_g sig_type=std_logic lab=mcd}
 C {lab_pin.sym} 1020 530 0 1 {name=l_Mcd2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 1 {name=l_Mcd2_b sig_type=std_logic lab=vss}
 T {off the tail: capacitance there makes the pair rectify} 1060 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=Rs1b w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l_Rs1b_p sig_type=std_logic lab=rs1}
+C {lab_pin.sym} 200 830 0 0 {name=l_Rs1b_m sig_type=std_logic lab=tail}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=Rs2b w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 770 0 0 {name=l_Rs2b_p sig_type=std_logic lab=rs2}
+C {lab_pin.sym} 400 830 0 0 {name=l_Rs2b_m sig_type=std_logic lab=tail}
+C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=Ro2 w=1u l=9.295u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 770 0 0 {name=l_Ro2_p sig_type=std_logic lab=ro1}
+C {lab_pin.sym} 1500 830 0 0 {name=l_Ro2_m sig_type=std_logic lab=ro2}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=Ro3 w=1u l=9.295u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 770 0 0 {name=l_Ro3_p sig_type=std_logic lab=ro2}
+C {lab_pin.sym} 1600 830 0 0 {name=l_Ro3_m sig_type=std_logic lab=ro3}
+C {sg13g2_pr/rppd.sym} 1700 800 0 0 {name=Ro4 w=1u l=9.295u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 770 0 0 {name=l_Ro4_p sig_type=std_logic lab=ro3}
+C {lab_pin.sym} 1700 830 0 0 {name=l_Ro4_m sig_type=std_logic lab=out}
