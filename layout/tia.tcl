@@ -67,7 +67,7 @@ proc dummy {net x l ws y0 y} {
 }
 
 # a poly bar joining the gates at xgs above (side t) or below (side b)
-# a row of height ws, contacted at the last gate
+# a row of height ws, contacted at every gate under a metal1 strap
 proc bar {net xgs l y0 ws side} {
     if {$side eq "t"} {
         set lo [expr {$y0 + $ws + 0.5}]
@@ -84,8 +84,10 @@ proc bar {net xgs l y0 ws side} {
     set xc [lindex $xgs end]
     rect poly [expr {$first - $l / 2}] $lo [expr {$xc + $l / 2}] [expr {$lo + 0.4}]
     set yc [expr {$lo + 0.2}]
-    rect pc [expr {$xc - 0.08}] [expr {$yc - 0.08}] [expr {$xc + 0.08}] [expr {$yc + 0.08}]
-    rect m1 [expr {$xc - 0.2}] [expr {$yc - 0.18}] [expr {$xc + 0.2}] [expr {$yc + 0.18}]
+    foreach xg $xgs {
+        rect pc [expr {$xg - 0.08}] [expr {$yc - 0.08}] [expr {$xg + 0.08}] [expr {$yc + 0.08}]
+    }
+    rect m1 [expr {$first - 0.2}] [expr {$yc - 0.18}] [expr {$xc + 0.2}] [expr {$yc + 0.18}]
     v1 $xc $yc
     tap $net $xc $yc
 }
