@@ -25,7 +25,8 @@ xrrep3 rrep_2 0 0 rppd w=1u l=6.87u b=0 m=1
 .save v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
 set filetype=ascii
-tran 10n 76u uic
+* 20 ns steps: the transimpedance of 10 ns steps at half the time (50 ns stopped some offset runs)
+tran 20n 76u uic
 write dc.raw v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .endc
 .end

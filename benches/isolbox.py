@@ -6,6 +6,7 @@ n-well to substrate junctions (about 113 fF from w to vdd). This shows what they
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from tolvane import measure
 
@@ -28,12 +29,13 @@ def with_diodes(netlist):
 
 def figures(env, name):
     """(code, cutoff farthest from 2.0 MHz, lowest 20 MHz attenuation, states) over 0, 75 and 150 uA;
-    the code chosen at 27 C, the response at the run's temperature, as the trim bench does."""
+    the code chosen at 27 C, the response at the run's temperature by .ac or tones, as the trim bench
+    does."""
     code = search_code(env, temp=27)
     states = settle(env, "levels", [State(code, level) for level in LEVELS_UA])
     results, methods = measure_states(env, states)
-    if any(m != ".ac" for m in methods.values()):
-        raise BenchError(f"{name}: a state had no operating point by Newton")
+    for state in states:
+        print(f"isolbox: {name}, {state!r}: by {methods[state]}", file=sys.stderr)
     cutoffs = [results[s][0] for s in states]
     return code, measure.farthest(cutoffs, TARGET_HZ), min(results[s][2] for s in states), states
 
@@ -42,8 +44,9 @@ def main():
     plain = Environment("extracted")
     diodes = Environment("with_diodes")
     diodes.netlist = with_diodes(diodes.netlist)
-    code, fc, atten, states = figures(plain, "extracted")
-    code_d, fc_d, atten_d, states_d = figures(diodes, "with isolation diodes")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(figures, plain, "extracted"), pool.submit(figures, diodes, "with isolation diodes")]
+        (code, fc, atten, states), (code_d, fc_d, atten_d, states_d) = [run.result() for run in runs]
     if not report("isolbox", states + states_d):
         return 0
     print(f"code_plain = {code}")

@@ -25,7 +25,9 @@ xrrep3 rrep_2 0 0 rppd w=1u l=6.87u b=0 m=1
 .save v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .control
 set filetype=ascii
-tran 10n 34u uic
+* 20 ns steps give the offset of 10 ns steps at half the time; at 50 ns two of 30 mismatch samples of the
+* schematic stopped in VDBA1's pair (timestep too small)
+tran 20n 34u uic
 write offset.raw v(out) v(vref) i(vph) v(rrep) v(xdut.xbias.rb_p) v(xdut.xbias.rb_m)
 .endc
 .end

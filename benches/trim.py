@@ -1,8 +1,9 @@
 """Trim bench: the code chosen at 27 C, then the channel's .ac at the run's temperature.
 
 Where ngspice finds no operating point for a state (the npn13G2 model from about 103 C with hbt_typ
-and hbt_wcs), that state's response comes from a transient with small photocurrent tones instead:
-one transient per code, its levels in turn, each read over a whole 10 us window.
+and hbt_wcs, and some states at ss on the drawn blocks), that state's response comes from a
+transient with small photocurrent tones instead: one transient per code, its levels in turn, each
+read over a whole 10 us window; in the code search, one transient a state.
 
 `python3 -m benches.trim --validate`, in signoff's environment, runs both methods on every state and
 fails when the tones differ from .ac by more than 0.5 % in cutoff, 0.05 dB at 1 MHz or 1 dB at
@@ -167,8 +168,16 @@ def search_code(env, temp=27, searched=None):
     def run(codes, tag):
         states = settle(env, tag, [State(c, SEARCH_UA) for c in codes], temp=temp)
         for state in states:
-            freqs, out, vin = respond(env, f"{tag}_code{state.code}", state, temp=temp)
-            cutoffs[state.code] = figures(freqs, out, vin)[0]
+            name = f"{tag}_code{state.code}"
+            try:
+                cutoffs[state.code] = figures(*respond(env, name, state, temp=temp))[0]
+            except BenchError:
+                if not no_operating_point(env, name):
+                    raise
+                [response] = tone_response(env, f"{name}_tones", [state], temp=temp)
+                cutoffs[state.code] = tone_figures(*response)[0]
+                print(f"trim: search at {temp:g} C, {state!r}: no operating point by Newton, cutoff from "
+                      f"tones", file=sys.stderr)
             if searched is not None:
                 searched.append((state, cutoffs[state.code]))
 

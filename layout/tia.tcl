@@ -136,9 +136,15 @@ proc rend {net x y yt} {
 proc rlink {x1 x2 y} { hwire m1 $y $x1 $x2 0.36 }
 set xr {}
 for {set i 0} {$i < 11} {incr i} {
-    set x [expr {2.0 + 1.8 * $i}]
-    place [expr {$i < 6 ? "rppd_1_9365" : "rppd_1_9295"}] $x $yr
-    lappend xr [expr {$x + 0.5}]
+    if {$i < 6} {
+        set x [expr {2.0 + 2.8 * $i}]
+        place rppd_2_9365 $x $yr
+        lappend xr [expr {$x + 1.0}]
+    } else {
+        set x [expr {19.0 + 1.8 * ($i - 6)}]
+        place rppd_1_9295 $x $yr
+        lappend xr [expr {$x + 0.5}]
+    }
 }
 lassign $xr r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10
 set otop [expr {$yr + 9.295 + 0.25}]
@@ -160,7 +166,7 @@ rlink $r7 $r8 $otop
 rlink $r8 $r9 $rbot
 rend out $r9 $otop [expr {$yr + 13.2}]
 
-set xf 23.0
+set xf 28.6
 foreach i {0 1 2} {
     place rppd_2_152 [expr {$xf + 2.8 * $i}] $yr
 }
@@ -172,7 +178,7 @@ foreach x [list [expr {$xf + 1.0}] [expr {$xf + 6.6}]] {
 rend oa [expr {$xf + 3.8}] $ftop [expr {$yr + 16.1}]
 rend iin [expr {$xf + 3.8}] $rbot [expr {$yr - 2.4}]
 
-set xz 33.0
+set xz 37.8
 place rppd_1_05 $xz $yr
 rend d2 [expr {$xz + 0.5}] [expr {$yr + 0.75}] [expr {$yr + 1.5}]
 rend cz [expr {$xz + 0.5}] $rbot [expr {$yr - 0.9}]
@@ -235,27 +241,27 @@ tie p vss 2.0 [expr {$ya - 2.1}] 31.5 [expr {$ya - 1.3}] [expr {$ya - 1.7}]
 # output M5; above, the cascodes M3c (a) M4c (b)
 set ye 79.0
 set pattern {d a b b a d}
-set xe [units phv_10_2 3.0 3.0 $ye 6]
+set xe [units phv_14_28 3.8 3.0 $ye 6]
 set mir {}
 foreach x $xe kind $pattern i {0 1 2 3 4 5} {
-    set left [strip_x $x 2.0 0]
-    set right [strip_x $x 2.0 1]
+    set left [strip_x $x 2.8 0]
+    set right [strip_x $x 2.8 1]
     if {$kind eq "d"} {
-        dummy vdd $x 2.0 10 $ye [expr {$ye - 0.5}]
+        dummy vdd $x 2.8 14 $ye [expr {$ye - 0.5}]
         continue
     }
     if {$i >= 3} { lassign [list $right $left] left right }
-    lead vdd $right $ye 10 [expr {$ye - 0.5}]
-    lead [expr {$kind eq "a" ? "c1" : "c2"}] $left $ye 10 [expr {$ye + ($kind eq "a" ? 3.0 : 4.5)}]
-    lappend mir [list $x 2.0 1 10]
+    lead vdd $right $ye 14 [expr {$ye - 0.5}]
+    lead [expr {$kind eq "a" ? "c1" : "c2"}] $left $ye 14 [expr {$ye + ($kind eq "a" ? 3.0 : 4.5)}]
+    lappend mir [list $x 2.8 1 14]
 }
 gates a $ye $mir
-set mpc [list 21.9 2.6 1 2]
-set mpc2 [list 25.5 2.6 1 1]
-set m5 [list 31.0 0.5 4 12.5]
-place phv_2_26 21.9 $ye
-place phv_1_26 25.5 $ye
-place phv_50_05_4 31.0 $ye
+set mpc [list 26.7 2.6 1 2]
+set mpc2 [list 30.3 2.6 1 1]
+set m5 [list 35.8 0.5 4 12.5]
+place phv_2_26 26.7 $ye
+place phv_1_26 30.3 $ye
+place phv_50_05_4 35.8 $ye
 foreach d [list $mpc $mpc2 $m5] { strapb vdd $d $ye s [expr {$ye - 0.5}] }
 strapb vcp $mpc $ye d [expr {$ye + 1.5}]
 strapb vcn $mpc2 $ye d [expr {$ye + 0.5}]
@@ -263,7 +269,7 @@ strapb oa $m5 $ye d [expr {$ye + 6.0}]
 gates vcp $ye [list $mpc $mpc2]
 gates x $ye [list $m5]
 
-set yf 93.5
+set yf 97.5
 set pattern {d a b b a a b b a d}
 set xf [units phv_10_1 2.0 3.0 $yf 10]
 set cas {}
@@ -285,11 +291,11 @@ foreach x $xf kind $pattern i {0 1 2 3 4 5 6 7 8 9} {
     lappend cas [list $x 1.0 1 10]
 }
 gates vcp $yf $cas
-foreach y [list $ye $yf] {
-    tie n vdd 38.0 [expr {$y - 0.9}] 39.0 [expr {$y + 9.0}] [expr {$y - 0.5}]
-    tie n vdd 0.8 [expr {$y - 0.9}] 1.8 [expr {$y + 9.0}] [expr {$y - 0.5}]
+foreach y [list $ye $yf] h {13.0 9.0} {
+    tie n vdd 41.0 [expr {$y - 0.9}] 42.0 [expr {$y + $h}] [expr {$y - 0.5}]
+    tie n vdd 0.8 [expr {$y - 0.9}] 1.8 [expr {$y + $h}] [expr {$y - 0.5}]
 }
-rect nwell 0.0 [expr {$ye - 1.6}] 40.4 [expr {$yf + 11.4}]
+rect nwell 0.0 [expr {$ye - 1.6}] 42.7 [expr {$yf + 11.4}]
 
 # capacitors: a topmetal2 line over each row of units joins the top
 # plates (via6); a stack takes it down to metal4 at x y
@@ -346,18 +352,18 @@ hook vss [expr {$xk + 0.5}] [expr {$yo + 2.0}]
 # Cc beside Co, its top plate up to a stack above it; Cm above the
 # pmos rows, its top plate right to a stack; metal4 back to the bus
 set xm 112.1
-place cmim_28 $xm $yo
-rect m5 [expr {$xm - 0.6}] [expr {$yo - 0.6}] [expr {$xm + 28.6}] [expr {$yo + 28.6}]
-top [expr {$xm + 14.0}] [expr {$yo + 14.0}]
-set y [expr {$yo + 34.5}]
-vwire m7 [expr {$xm + 14.0}] [expr {$yo + 12.7}] $y 4.0
-stack [expr {$xm + 14.0}] $y
-hook cz [expr {$xm + 14.0}] $y
+place cmim_327 $xm $yo
+rect m5 [expr {$xm - 0.6}] [expr {$yo - 0.6}] [expr {$xm + 33.3}] [expr {$yo + 33.3}]
+top [expr {$xm + 16.35}] [expr {$yo + 16.35}]
+set y [expr {$yo + 39.2}]
+vwire m7 [expr {$xm + 16.35}] [expr {$yo + 15.05}] $y 4.0
+stack [expr {$xm + 16.35}] $y
+hook cz [expr {$xm + 16.35}] $y
 v4 [expr {$xm + 0.5}] [expr {$yo + 20.0}]
 hook oa [expr {$xm + 0.5}] [expr {$yo + 20.0}]
 
 set xm 22.0
-set ym 108.0
+set ym 112.0
 place cmim_14 $xm $ym
 rect m5 [expr {$xm - 0.6}] [expr {$ym - 0.6}] [expr {$xm + 14.6}] [expr {$ym + 14.6}]
 top [expr {$xm + 7.0}] [expr {$ym + 7.0}]
@@ -368,7 +374,7 @@ v4 [expr {$xm + 0.5}] [expr {$ym + 0.5}]
 hook oa [expr {$xm + 0.5}] [expr {$ym + 0.5}]
 
 # bus lines; fb, iin and vref leave at the bottom, the rest at the top
-set vtop 130.0
+set vtop 134.0
 foreach net $nets {
     lassign $reach($net) lo hi
     if {$net in {fb iin vref}} { set lo 0.0 }

@@ -54,13 +54,13 @@ C {lab_pin.sym} 380 150 0 0 {name=l_M4c_g sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 420 120 0 1 {name=l_M4c_s sig_type=std_logic lab=c2}
 C {lab_pin.sym} 420 150 0 1 {name=l_M4c_b sig_type=std_logic lab=vdd}
 T {wide: small VSD at 10 uA} 460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -50 0 0 {name=M3 w=28u l=2.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -20 0 1 {name=l_M3_d sig_type=std_logic lab=c1}
 C {lab_pin.sym} 180 -50 0 0 {name=l_M3_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 -80 0 1 {name=l_M3_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -50 0 1 {name=l_M3_b sig_type=std_logic lab=vdd}
-T {mirror 20/2: VSD 0.21 V at ss; two fingers, interleaved with M4} 260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror 28/2.8 (78 um2): its mismatch over gm_eff was the TIA's largest offset term; VSD 0.21 V at ss; two fingers, interleaved with M4} 260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -50 0 0 {name=M4 w=28u l=2.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -20 0 1 {name=l_M4_d sig_type=std_logic lab=c2}
 C {lab_pin.sym} 380 -50 0 0 {name=l_M4_g sig_type=std_logic lab=a}
 C {lab_pin.sym} 420 -80 0 1 {name=l_M4_s sig_type=std_logic lab=vdd}
@@ -88,10 +88,10 @@ C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=Rz w=1u l=0.5u model=rppd body=vss spic
 C {lab_pin.sym} 700 220 0 0 {name=l_Rz_p sig_type=std_logic lab=d2}
 C {lab_pin.sym} 700 280 0 0 {name=l_Rz_m sig_type=std_logic lab=cz}
 T {rppd 0.33 k in Cc path} 760 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=Cc w=28u l=28u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 700 400 0 0 {name=Cc w=32.7u l=32.7u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 700 370 0 0 {name=l_Cc_p sig_type=std_logic lab=cz}
 C {lab_pin.sym} 700 430 0 0 {name=l_Cc_m sig_type=std_logic lab=oa}
-T {1.2 pF into the nmos cascode's source d2, a node on vss's side: supply ripple
+T {1.6 pF into the nmos cascode's source d2, a node on vss's side: supply ripple
 no longer reaches x through Cc (PSRR); GBW, Zo/10} 760 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cm w=14u l=14u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 800 120 0 0 {name=l_Cm_p sig_type=std_logic lab=x}
@@ -113,14 +113,14 @@ C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=Co w=22.75u l=22.75u model=cap_cmi
 C {lab_pin.sym} 1650 270 0 0 {name=l_Co_p sig_type=std_logic lab=out}
 C {lab_pin.sym} 1650 330 0 0 {name=l_Co_m sig_type=std_logic lab=vss}
 T {3.1 pF, four 22.75 um units: with VDBA1's input, output pole 5.0 MHz at tt, 12 dB at 20 MHz} 1710 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 470 0 0 {name=Rs1a w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 470 0 0 {name=Rs1a w=2u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 440 0 0 {name=l_Rs1_p sig_type=std_logic lab=s1}
 C {lab_pin.sym} 200 500 0 0 {name=l_Rs1_m sig_type=std_logic lab=rs1}
-T {rppd 5 k: two 9.365 um stripes in series, the value of one 19 um stripe with its contact heads; 50 mV across linearises the pair, so 20 MHz error at fb is not rectified} 260 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 470 0 0 {name=Rs2a w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rppd 2.5 k: two 2/9.365 um stripes in series; 25 mV across linearises the pair, so the 20 MHz error at fb is not rectified; wide for matching (I x dR is offset)} 260 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 470 0 0 {name=Rs2a w=2u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 440 0 0 {name=l_Rs2_p sig_type=std_logic lab=s2}
 C {lab_pin.sym} 400 500 0 0 {name=l_Rs2_m sig_type=std_logic lab=rs2}
-T {as Rs1; gm 2x by current, halved by Rs} 460 510 0 0 0.2 0.2 {}
+T {as Rs1; gm_eff ~130 uS at 10 uA} 460 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M1n w=20u l=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=l_M1n_d sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 250 0 0 {name=l_M1n_g sig_type=std_logic lab=vcn}
@@ -151,10 +151,10 @@ C {lab_pin.sym} 980 500 0 0 {name=l_Mcd2_g sig_type=std_logic lab=mcd}
 C {lab_pin.sym} 1020 530 0 1 {name=l_Mcd2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 500 0 1 {name=l_Mcd2_b sig_type=std_logic lab=vss}
 T {off the tail: capacitance there makes the pair rectify} 1060 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=Rs1b w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=Rs1b w=2u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l_Rs1b_p sig_type=std_logic lab=rs1}
 C {lab_pin.sym} 200 830 0 0 {name=l_Rs1b_m sig_type=std_logic lab=tail}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=Rs2b w=1u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=Rs2b w=2u l=9.365u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 770 0 0 {name=l_Rs2b_p sig_type=std_logic lab=rs2}
 C {lab_pin.sym} 400 830 0 0 {name=l_Rs2b_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=Ro2 w=1u l=9.295u model=rppd body=vss spiceprefix=X b=0 m=1}

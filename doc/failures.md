@@ -200,6 +200,22 @@ Each entry is a failure met while designing, its cause and the fix that went int
   cold states.
 
 
+## tia layout
+
+- The pmos bodies floated in the first LVS: the ntap's via sat below its tie strip. Fix: the strip
+  covers the via.
+- Multi-finger devices left strips open: draw.tcl's strap reaches the bus from its last strip only,
+  which assumes a bus on the left; the TIA's bus is on the right. Fix: strapb in tia.tcl also taps
+  the first strip.
+- Mcd1's vcn bar and Mcd2's mcd bar sat at one height and their metal2 taps shorted. Fix: Mcd2's bar
+  below the row.
+- DRC: TGO.e (the unit pitch now lets the thick oxide overlap), pSD.b (pmos pitch), LU.a (ntaps on
+  both sides of the pmos rows), TM2.a (a topmetal2 line short of the last unit's via), M3.b (a notch
+  between two via pads on the iin line). Each fixed in the script.
+- M1/M2 had 5 fingers, which no common-centroid row takes. Fix: 4 fingers of 12.5 um, and the mirror
+  and cascodes split to 10 um fingers; Rs1/Rs2 and Ro as series stripes, Cf and Co as unit arrays
+  (values within 0.3 %).
+
 ## model
 
 - The first model bench put the TIA's closed loop as one pole, fitted to its phase at the cutoff,
