@@ -100,6 +100,21 @@ test: netlists layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; test $$status = 0
 
+# a bench of CONFIG at several corners at once, each run in FOLDER/BENCH_CORNER with its log and the
+# commit it ran on (FOLDER/tree_CORNER.txt); leaves status 1 when a run fails:
+# $(call at_corners,CONFIG,BENCH,CORNERS,FOLDER)
+define at_corners
+status=0; pids=""; \
+	  for corner in $(3); do \
+	    { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } \
+	      >$(4)/tree_$$corner.txt; \
+	    signoff sim $(1) $(2) --corner $$corner --out $(4)/$(2)_$$corner >$(4)/$(2)_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	  done; \
+	  for pid in $$pids; do wait $$pid || status=1; done; \
+	  for corner in $(3); do cat $(4)/$(2)_$$corner.log; done
+endef
+
 # records outside CI: each prints its figures and keeps its log in build/studies
 build/studies:
 	@mkdir -p $@
@@ -124,20 +139,12 @@ crossings: netlists layout | build/studies
 	  done; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
-# the filter's in-band large-signal limit (doc/studies.md): at tt and ss together, each with the
-# commit it ran on
+# the filter's in-band large-signal limit (doc/studies.md): at tt and ss together
 LARGE_SIGNAL_CORNERS := tt ss
 
 large_signal: netlists layout | build/studies
-	set -o pipefail; { status=0; pids=""; \
-	  for corner in $(LARGE_SIGNAL_CORNERS); do \
-	    { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } \
-	      >build/studies/large_signal_tree_$$corner.txt; \
-	    signoff sim studies/large_signal.toml large_signal --corner $$corner --out build/studies/large_signal_$$corner \
-	      >build/studies/large_signal_$$corner.log 2>&1 & pids="$$pids $$!"; \
-	  done; \
-	  for pid in $$pids; do wait $$pid || status=1; done; \
-	  for corner in $(LARGE_SIGNAL_CORNERS); do cat build/studies/large_signal_$$corner.log; done; \
+	@mkdir -p build/studies/large_signal
+	set -o pipefail; { $(call at_corners,studies/large_signal.toml,large_signal,$(LARGE_SIGNAL_CORNERS),build/studies/large_signal); \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 # the offset and noise budget by block, on the schematic netlists (doc/budget.md): the offset
@@ -216,15 +223,7 @@ MODEL_RECORD_CORNERS := tt ss ff
 
 model-records: netlists layout model | build/studies
 	@mkdir -p build/records
-	set -o pipefail; { status=0; pids=""; \
-	  for corner in $(MODEL_RECORD_CORNERS); do \
-	    { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } \
-	      >build/records/tree_$$corner.txt; \
-	    signoff sim signoff/tolvane.toml model --corner $$corner --out build/records/model_$$corner \
-	      >build/records/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
-	  done; \
-	  for pid in $$pids; do wait $$pid || status=1; done; \
-	  for corner in $(MODEL_RECORD_CORNERS); do cat build/records/model_$$corner.log; done; \
+	set -o pipefail; { $(call at_corners,signoff/tolvane.toml,model,$(MODEL_RECORD_CORNERS),build/records); \
 	  $(PYTHON) -m studies.model_records build/records doc || status=1; \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 

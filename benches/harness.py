@@ -70,6 +70,8 @@ MAX_STEP_NS = 10
 # and hbt_wcs, from any start.
 NEWTON = "optran 1 1 1 0 10u 0"
 FALLBACKS = re.compile(r"(?i)transient op")
+# ngspice's words when the operating point fails, in op and in the .ac's own
+NO_OP = re.compile(r"(?i)operating point could not be simulated|operating point failed|transient op")
 STEPPING = re.compile(r"(?i)gmin stepping|source stepping")
 
 
@@ -167,6 +169,7 @@ class State:
         self.code = code
         self.light_ua = light_ua
         self.settled = {}
+        self.earlier = {}
         self.solved = {}
         self.stepped = False
 
@@ -213,7 +216,7 @@ def settle(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
     circuit = fixture(f"pwl(0 0 {RAMP_US:g}u {{vdd}})", f"pwl(0 0 {RAMP_US:g}u 1.2)", light, trim, dut) + extra
     stop = ends[-1]
     control = [f"tran {GRID_US:g}u {stop:g}u 0 {MAX_STEP_NS:g}n uic", "linearize", f"write {tag}.raw"]
-    title = f"tolvane settle: " + "; ".join(map(repr, states))
+    title = "tolvane settle: " + "; ".join(map(repr, states))
     env.run(tag, env.deck(title, circuit, control, temp=temp, above=above))
     try:
         plot = read_plot(env.folder / f"{tag}.raw", "transient")
@@ -228,6 +231,8 @@ def settle(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
         if abs(time[index] - end * 1e-6) > 1e-12:
             raise BenchError(f"{tag}: no sample at {end:g} us")
         state.settled = {net_name(n): float(plot[n][index]) for n in nets}
+        before = int(numpy.argmin(abs(time - (end - GRID_US) * 1e-6)))
+        state.earlier = {net_name(n): float(plot[n][before]) for n in nets}
         missing = [n for n in list(CHECKED_NETS.values()) + ["vref"] if n not in state.settled]
         if missing:
             raise BenchError(f"{tag}: the transient holds no {', '.join(missing)}")
@@ -256,14 +261,28 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
         raise BenchError(f"{state!r} has not been settled")
     trim = trim_levels(state.code, "{vdd}")
     circuit = fixture(f"dc {{vdd}} {supply_ac}", "dc 1.2", f"dc {state.light_ua:g}u {light_ac}", trim, dut)
-    nodesets = [f".nodeset v({net})={value:.9g}" for net, value in sorted(state.settled.items())
-                if net not in ("0", "gnd")]
     saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + list(BIAS_NETS))
     control = [NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
     title = f"tolvane operating point: {state!r}"
+    def attempt(seed):
+        nodesets = [f".nodeset v({net})={value:.9g}" for net, value in sorted(seed.items())
+                    if net not in ("0", "gnd")]
+        return env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
+                                     above=above))
+
+    # Newton near the edge of convergence fails or not with a millivolt's change of its start (the
+    # bias cell's dummy npn13G2 sit at zero bias), so a failed start is tried once more from the
+    # nets half a microsecond earlier; the check against the settled nets stays
     try:
-        output = env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
-                                       above=above))
+        try:
+            output = attempt(state.settled)
+        except BenchError:
+            if not (state.earlier and no_operating_point(env, tag)):
+                raise
+            (env.folder / f"{tag}.log").replace(env.folder / f"{tag}_first.log")
+            print(f"{tag}: {state!r}: no operating point by Newton from the nets at the end of its segment; "
+                  f"again from {GRID_US:g} us before it", file=sys.stderr)
+            output = attempt(state.earlier)
     except BenchError as err:
         raise BenchError(f"{state!r} at {env.temp if temp is None else temp:g} C: no operating point by "
                          f"Newton from the settled nets, or a failed analysis: {err}") from None
@@ -276,6 +295,14 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
         raise BenchError(str(err)) from None
     state.solved = {net_name(n): float(plot[n][0]) for n in plot.names}
     return output
+
+
+def no_operating_point(env, tag):
+    """True when ngspice's log of a solve says that no operating point was found."""
+    try:
+        return bool(NO_OP.search((env.folder / f"{tag}.log").read_text()))
+    except OSError:
+        return False
 
 
 def fitted_transimpedance(states):

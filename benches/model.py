@@ -59,14 +59,16 @@ def saved():
 
 
 def injected_runs(env, state):
-    """The ten .ac runs from one operating point: {run: plot}."""
+    """The ten .ac runs from one operating point: {run: plot}. Only the photodiode's run is read at
+    the cutoff; the injections are read at LOW_HZ alone, so they sweep that one frequency."""
     analyses = []
     previous = "ipd"
     for run, source in RUNS.items():
         if source != previous:
             analyses += [f"alter @{previous}[acmag]=0", f"alter @{source}[acmag]=1"]
             previous = source
-        analyses += [SWEEP, f"write blocks_{run}.raw {saved()}"]
+        sweep = SWEEP if run == "a" else f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}"
+        analyses += [sweep, f"write blocks_{run}.raw {saved()}"]
     extra = "".join(f"{name} 0 {net} dc 0 ac 0\n" for name, net in INJECTIONS.items())
     output = solve(env, "blocks", state, analyses, light_ac="ac 1", extra=extra)
     return output, {run: read(env, f"blocks_{run}.raw", "ac") for run in RUNS}
@@ -115,10 +117,12 @@ def integrator(transfer, gain, gz, hz):
 
 def parameters(plots, state, fc_hz):
     """The model's parameters from the injected runs and the operating point."""
-    freqs = plots["a"].scale.real
     op = state.solved
 
     def v(run, net, hz):
+        freqs = plots[run].scale.real
+        if not freqs[0] * (1 - 1e-9) <= hz <= freqs[-1] * (1 + 1e-9):
+            raise BenchError(f"run {run} was not swept at {hz:g} Hz")
         return at(freqs, plots[run][f"v({net})"], hz)
 
     def vd(run, stage, hz):

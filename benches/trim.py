@@ -12,7 +12,6 @@ cutoff (the tones lower), 0.006 dB at 1 MHz and 0.09 dB at 20 MHz (the tones mor
 100 C ngspice found no operating point either."""
 
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -22,7 +21,7 @@ from tolvane import measure
 from tolvane.spice import SpiceOutputError
 
 from .harness import (BIAS_NETS, CHECKED_NETS, FIRST_END_US, RAMP_US, BenchError, Environment, State,
-                      fixture, main_guard, read, report, settle, solve, staircase,
+                      fixture, main_guard, no_operating_point, read, report, settle, solve, staircase,
                       trim_levels)
 
 LEVELS_UA = (0, 75, 150)
@@ -49,8 +48,6 @@ def respond(env, tag, state, temp=None):
     return plot.scale.real, plot["v(out)"], plot["v(xdut.vin)"]
 
 
-# ngspice's words when the operating point fails, in op and in the .ac's own
-NO_OP = re.compile(r"(?i)operating point could not be simulated|operating point failed|transient op")
 
 # tones, each a whole number of periods in the window; 100 kHz apart across the cutoff
 WINDOW_US = 10.0
@@ -150,14 +147,6 @@ def tone_figures(freqs, out, vin):
                 measure.attenuation_db(freqs[ends], (out / vin)[ends], STOP_HZ))
     except measure.MeasureError as err:
         raise BenchError(str(err)) from None
-
-
-def no_operating_point(env, tag):
-    """True when ngspice's log of a solve says that no operating point was found."""
-    try:
-        return bool(NO_OP.search((env.folder / f"{tag}.log").read_text()))
-    except OSError:
-        return False
 
 
 def search_code(env, temp=27, searched=None):

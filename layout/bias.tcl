@@ -61,17 +61,19 @@ set yr 52.5
 set ym 60.8
 set yc [expr {$ym + 4.8}]
 
-# npn array: q1 (1) at the centre of 6 x 6, q2 (2) around it, a ring of
-# dummies (D) and q3 (3) in the ring's top row; rows top first
+# npn array: q1 (1) at the centre of 6 x 6, q2 (2) around it, q3 (3)
+# above; rows top first. the ring (-) holds no dummy npn13G2: one at zero
+# bias sends every operating point of the channel through gmin stepping
+# (ten times the time), and some states find none
 set units {
-    DDDD3DDD
-    D222222D
-    D222222D
-    D221122D
-    D221122D
-    D222222D
-    D222222D
-    DDDDDDDD
+    ----3---
+    -222222-
+    -222222-
+    -221122-
+    -221122-
+    -222222-
+    -222222-
+    --------
 }
 # rings of neighbours coincide at these pitches
 set px 5.8
@@ -93,7 +95,9 @@ proc line_x {g net} {
 }
 
 for {set r 0} {$r < 8} {incr r} {
-    for {set c 0} {$c < 8} {incr c} { place npn13G2 [xc $c] [yc $r] }
+    for {set c 0} {$c < 8} {incr c} {
+        if {[unit $r $c] ne "-"} { place npn13G2 [xc $c] [yc $r] }
+    }
 }
 
 # a row's runs of like units: {kind first last}
@@ -150,15 +154,6 @@ for {set r 0} {$r < 8} {incr r} {
     foreach run [runs $r] {
         lassign $run kind first last
         switch $kind {
-            D {
-                # dummies: every terminal to the tie at the ring's edge
-                set x1 [expr {$first == 0 ? $xl : [xc $first] - 0.9}]
-                set x2 [expr {$last == 7 ? $xr : [xc $last] + 0.9}]
-                hwire m1 [expr {$y - 1.14}] $x1 $x2 0.24
-                hwire m1 [expr {$y + 1.13}] $x1 $x2 0.24
-                hwire m2 $y $x1 $x2 0.5
-                v1 [expr {$first == 0 ? $xl : $xr}] $y
-            }
             1 - 2 {
                 join_run $r $first $last [dict get $emitter $kind] m2 0
                 join_run $r $first $last [dict get $collector $kind] m1 1.13
