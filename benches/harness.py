@@ -61,8 +61,9 @@ FIRST_END_US = 30.0
 SEGMENT_US = 4.0
 EDGE_US = 0.1
 GRID_US = 0.5
-# at 100 ns the ramp stopped at ff with 'timestep too small' in VDBA1's pair
-MAX_STEP_NS = 10
+# at 100 ns the ramp stopped at ff with 'timestep too small' in VDBA1's pair; 20 ns gave the trim
+# bench's figures of 10 ns to the last printed digit at tt, ss and ff (27 C) in two thirds of the time
+MAX_STEP_NS = 20
 
 # Newton from the settled nets; where it cycles, gmin and then source stepping, both of which end in
 # Newton on the unchanged circuit. Never the transient fallback: a zero step deselects it. The
