@@ -69,11 +69,11 @@ build/models/tolvane_channel.osdi: models/tolvane_channel.va
 	@mkdir -p build/models
 	openvaf -o $@ $<
 
-# the datasheet's table of rows and its response plot, from the last make test; SIGNOFF_RUN names
+# the datasheet's tables of rows and its response plot, from the last make test; SIGNOFF_RUN names
 # that run, e.g. make datasheet SIGNOFF_RUN="make test on 694f6d1"
 datasheet:
 	@test -n "$(SIGNOFF_RUN)" || { echo "datasheet: name the run, SIGNOFF_RUN=\"make test on COMMIT\""; exit 1; }
-	$(PYTHON) -m studies.datasheet_rows build/signoff/tolvane/spec/values.csv doc/datasheet.md "$(SIGNOFF_RUN)"
+	$(PYTHON) -m studies.datasheet_rows build/signoff doc/datasheet.md "$(SIGNOFF_RUN)"
 	$(PYTHON) -m studies.response_plot build/signoff/tolvane/spec/trim doc/response.png "$(SIGNOFF_RUN)"
 
 pytest:

@@ -66,6 +66,33 @@ proc dummy {net x l ws y0 y} {
     lead $net [strip_x $x $l 1] $y0 $ws $y
 }
 
+# an interleaved row of single-finger units, a kind a unit (d: a dummy on dnet,
+# tied at y0 + dy); each kind's leads {net height net height} above y0, the
+# first on the strip facing outward; the second half mirrored. returns
+# kind -> devices, and all -> every device in order
+proc interleave {cell pitch x0 y0 l ws pattern dnet dy leads} {
+    set xs [units $cell $pitch $x0 $y0 [llength $pattern]]
+    set half [expr {[llength $pattern] / 2}]
+    set found [dict create all {}]
+    set i 0
+    foreach x $xs kind $pattern {
+        if {$kind eq "d"} {
+            dummy $dnet $x $l $ws $y0 [expr {$y0 + $dy}]
+        } else {
+            set outer [strip_x $x $l 0]
+            set inner [strip_x $x $l 1]
+            if {$i >= $half} { lassign [list $inner $outer] outer inner }
+            lassign [dict get $leads $kind] net1 h1 net2 h2
+            lead $net1 $outer $y0 $ws [expr {$y0 + $h1}]
+            lead $net2 $inner $y0 $ws [expr {$y0 + $h2}]
+            dict lappend found $kind [list $x $l 1 $ws]
+            dict lappend found all [list $x $l 1 $ws]
+        }
+        incr i
+    }
+    return $found
+}
+
 # a poly bar joining the gates at xgs above (side t) or below (side b)
 # a row of height ws, contacted at every gate under a metal1 strap
 proc bar {net xgs l y0 ws side} {
@@ -97,28 +124,12 @@ load tia -silent
 # input pair: M1 (a) and M2 (b) finger by finger in common centroid,
 # sources outward on each half; fb gates joined above, vref below
 set yp 3.5
-set pattern {d a b b a a b b a d}
-set xp [units nhv_125_28 4.0 2.0 $yp 10]
+set pair [interleave nhv_125_28 4.0 2.0 $yp 2.8 12.5 {d a b b a a b b a d} vss 6.25 \
+    {a {s1 2.0 d1 9.0} b {s2 3.5 d2 10.5}}]
 set fbs {}
+foreach d [dict get $pair a] { lappend fbs [finger_x [lindex $d 0] 2.8 0] }
 set vrefs {}
-foreach x $xp kind $pattern i {0 1 2 3 4 5 6 7 8 9} {
-    set left [strip_x $x 2.8 0]
-    set right [strip_x $x 2.8 1]
-    if {$kind eq "d"} {
-        dummy vss $x 2.8 12.5 $yp [expr {$yp + 6.25}]
-        continue
-    }
-    if {$i >= 5} { lassign [list $right $left] left right }
-    if {$kind eq "a"} {
-        lead s1 $left $yp 12.5 [expr {$yp + 2.0}]
-        lead d1 $right $yp 12.5 [expr {$yp + 9.0}]
-        lappend fbs [finger_x $x 2.8 0]
-    } else {
-        lead s2 $left $yp 12.5 [expr {$yp + 3.5}]
-        lead d2 $right $yp 12.5 [expr {$yp + 10.5}]
-        lappend vrefs [finger_x $x 2.8 0]
-    }
-}
+foreach d [dict get $pair b] { lappend vrefs [finger_x [lindex $d 0] 2.8 0] }
 bar fb $fbs 2.8 $yp 12.5 t
 bar vref $vrefs 2.8 $yp 12.5 b
 tie p vss 2.0 [expr {$yp - 2.9}] 41.5 [expr {$yp - 2.1}] [expr {$yp - 2.5}]
@@ -185,27 +196,9 @@ rend cz [expr {$xz + 0.5}] $rbot [expr {$yr - 0.9}]
 
 # nmos cascodes M1n (a) M2n (b), sources outward; diode stack Mcd1 Mcd2
 set yc 42.0
-set pattern {d a b b a d}
-set xc [units nhv_10_1 2.15 2.0 $yc 6]
-set cas {}
-foreach x $xc kind $pattern i {0 1 2 3 4 5} {
-    set left [strip_x $x 1.0 0]
-    set right [strip_x $x 1.0 1]
-    if {$kind eq "d"} {
-        dummy vss $x 1.0 10 $yc [expr {$yc + 6.0}]
-        continue
-    }
-    if {$i >= 3} { lassign [list $right $left] left right }
-    if {$kind eq "a"} {
-        lead d1 $left $yc 10 [expr {$yc + 3.0}]
-        lead a $right $yc 10 [expr {$yc + 7.5}]
-    } else {
-        lead d2 $left $yc 10 [expr {$yc + 4.5}]
-        lead x $right $yc 10 [expr {$yc + 9.0}]
-    }
-    lappend cas [list $x 1.0 1 10]
-}
-gates vcn $yc $cas
+set cas [interleave nhv_10_1 2.15 2.0 $yc 1.0 10 {d a b b a d} vss 6.0 \
+    {a {d1 3.0 a 7.5} b {d2 4.5 x 9.0}}]
+gates vcn $yc [dict get $cas all]
 set mcd1 [list 18.0 5.0 1 2]
 set mcd2 [list 24.1 5.0 1 2]
 place nhv_2_5 18.0 $yc
@@ -240,22 +233,9 @@ tie p vss 2.0 [expr {$ya - 2.1}] 31.5 [expr {$ya - 1.3}] [expr {$ya - 1.7}]
 # pmos in one well: mirror M3 (a) M4 (b) with drains outward, Mpc Mpc2,
 # output M5; above, the cascodes M3c (a) M4c (b)
 set ye 79.0
-set pattern {d a b b a d}
-set xe [units phv_14_28 3.8 3.0 $ye 6]
-set mir {}
-foreach x $xe kind $pattern i {0 1 2 3 4 5} {
-    set left [strip_x $x 2.8 0]
-    set right [strip_x $x 2.8 1]
-    if {$kind eq "d"} {
-        dummy vdd $x 2.8 14 $ye [expr {$ye - 0.5}]
-        continue
-    }
-    if {$i >= 3} { lassign [list $right $left] left right }
-    lead vdd $right $ye 14 [expr {$ye - 0.5}]
-    lead [expr {$kind eq "a" ? "c1" : "c2"}] $left $ye 14 [expr {$ye + ($kind eq "a" ? 3.0 : 4.5)}]
-    lappend mir [list $x 2.8 1 14]
-}
-gates a $ye $mir
+set mir [interleave phv_14_28 3.8 3.0 $ye 2.8 14 {d a b b a d} vdd -0.5 \
+    {a {c1 3.0 vdd -0.5} b {c2 4.5 vdd -0.5}}]
+gates a $ye [dict get $mir all]
 set mpc [list 26.7 2.6 1 2]
 set mpc2 [list 30.3 2.6 1 1]
 set m5 [list 35.8 0.5 4 12.5]
@@ -270,27 +250,9 @@ gates vcp $ye [list $mpc $mpc2]
 gates x $ye [list $m5]
 
 set yf 97.5
-set pattern {d a b b a a b b a d}
-set xf [units phv_10_1 2.0 3.0 $yf 10]
-set cas {}
-foreach x $xf kind $pattern i {0 1 2 3 4 5 6 7 8 9} {
-    set left [strip_x $x 1.0 0]
-    set right [strip_x $x 1.0 1]
-    if {$kind eq "d"} {
-        dummy vdd $x 1.0 10 $yf [expr {$yf - 0.5}]
-        continue
-    }
-    if {$i >= 5} { lassign [list $right $left] left right }
-    if {$kind eq "a"} {
-        lead c1 $left $yf 10 [expr {$yf + 1.5}]
-        lead a $right $yf 10 [expr {$yf + 6.0}]
-    } else {
-        lead c2 $left $yf 10 [expr {$yf + 3.0}]
-        lead x $right $yf 10 [expr {$yf + 7.5}]
-    }
-    lappend cas [list $x 1.0 1 10]
-}
-gates vcp $yf $cas
+set cas [interleave phv_10_1 2.0 3.0 $yf 1.0 10 {d a b b a a b b a d} vdd -0.5 \
+    {a {c1 1.5 a 6.0} b {c2 3.0 x 7.5}}]
+gates vcp $yf [dict get $cas all]
 foreach y [list $ye $yf] h {13.0 9.0} {
     tie n vdd 41.0 [expr {$y - 0.9}] 42.0 [expr {$y + $h}] [expr {$y - 0.5}]
     tie n vdd 0.8 [expr {$y - 0.9}] 1.8 [expr {$y + $h}] [expr {$y - 0.5}]
