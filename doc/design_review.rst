@@ -5,10 +5,12 @@ The plan was reviewed twice before design work. The first round (R1 to R11) was 
 reviewers reading the plan side by side; the second (S1, S2) came later from a reading of the plan
 and the specification. Neither round simulated anything. After the first cut, runs on its
 schematic netlists found V1 to V8, and the revision they led to was reviewed once more by reading
-(R12 to R16). The table names, for each finding, the test or run that covers it in this design and
+(R12 to R16). Once every binding row was met with the filter core drawn, the plan's second revision
+(every block drawn, then a logarithmic range) was reviewed once by reading; it found no serious
+fault in the drawing step, whose repairs are W1 to W5. The table names, for each finding, the test or run that covers it in this design and
 its state. A state says what was run; "open" means the covering run does not yet exist or does not
-yet give a figure. "In CI" figures come from ``make test`` with the filter core extracted, on the
-commit named in the row or in the README.
+yet give a figure. "In CI" figures come from the ``.ci/run`` that the README names, with
+every block extracted, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ commit named in the row or in the README.
      - high
      - VDBA pairs of 8 separate unit devices a side; TIA input pair 140 um2 a device
      - offset row, 30 fixed-seed samples; a mismatch run of VDBA1 alone at tt and ff
-     - offset row in CI: -4.47 to +5.14 mV at tt; VDBA1 alone (make vdba1_mismatch, schematic): -5.15 to +4.01 mV at tt and -6.33 to +5.03 mV at ff, over the 3.9 / 4.9 mV the budget gives it (doc/studies.md)
+     - offset rows in CI on the four extractions: -5.80 to +6.12 mV (tt), -4.89 to +5.13 mV (ss), -6.92 to +7.39 mV (ff); VDBA1 alone (make vdba1_mismatch, schematic): -5.15 to +4.01 mV at tt and -6.33 to +5.03 mV at ff, over the 3.9 / 4.9 mV the budget gives it (doc/studies.md); by block at ff (schematic, 30 samples, scratch runs of the budget variants): TIA 1.67 mV and VDBA1's pair 1.70 mV (1 sigma) before the TIA's mirror and Rs were resized (doc/failures.md)
    * - R2
      - VDBA1's n input couples vin into out; the filter alone reaches 39 to 43 dB at 20 MHz
      - high
@@ -55,7 +57,7 @@ commit named in the row or in the README.
      - medium
      - Cf across Rf; cascode-fed compensation (see failures)
      - tia_phase_margin: Tian probe between iin and fb at 0 and 300 uA, the lower printed
-     - in CI
+     - in CI: 77.3 / 79.9 / 73.9 deg (tt / ss / ff) in the channel; the TIA alone (signoff/tia.toml, row tia_phase_margin_alone) on its extraction
    * - R7
      - Power-up with 300 uA of light reverse-biases VDBA1's n-side emitter by 1.1 to 1.2 V
      - high
@@ -115,7 +117,7 @@ commit named in the row or in the README.
      - medium
      - V2 cuts the swing at VDBA1
      - project row modulation_shift (1.0 mV) in the channel bench
-     - in CI: 0.97 mV worst (ss), met with 3 % margin
+     - in CI on the four extractions: 0.20 / 0.31 / 0.16 mV (tt / ss / ff); see W2
    * - V4
      - Plain .op failed at every corner: the VDBAs' npn13G2 p-n clamps cycled VBIC's junction limiting
      - high
@@ -133,7 +135,7 @@ commit named in the row or in the README.
      - medium
      - cascodes at the mirror's density, R1 130 um; mirror 20/0.8 for offset; XMPF 4/1 with its bulk on its source; the isolbox stays in the schematic (lvs_ignore in the drawn core's LVS netlist)
      - block runs (doc/failures.md); offset row
-     - mirror 0.255 (ff) to 0.28 V (ss) across at 20/0.8 (block run, schematic, ideal 10 uA tail); the extracted core carries no isolation diodes (about 113 fF each, w to vdd), noted
+     - mirror 0.255 (ff) to 0.28 V (ss) across at 20/0.8 (block run, schematic, ideal 10 uA tail); the isolbox is W1
    * - V7
      - With V2's pole the ss part at -7.8 % bias-core mismatch needs x1.340; code 15 gave x1.32
      - medium
@@ -157,13 +159,13 @@ commit named in the row or in the README.
      - high
      - as R12
      - modulation_shift
-     - in CI: 0.97 mV worst (ss)
+     - in CI: 0.31 mV worst (ss); see W2
    * - R14
      - A 2 kOhm Ro with 14.5 pF loads the op-amp's output and costs phase margin
      - medium
      - Ro 10 kOhm, Co 3.1 pF
      - tia_phase_margin with Ro and Co, dark and 300 uA
-     - in CI: 72.8 / 74.8 / 69.7 deg (tt / ss / ff)
+     - in CI: 77.3 / 79.9 / 73.9 deg (tt / ss / ff)
    * - R15
      - A check against vref + 2 kOhm x Iph withholds correct figures at the resistor corners
      - medium
@@ -176,3 +178,33 @@ commit named in the row or in the README.
      - DAC of V7; pole about 5 MHz; nmos clamp from vin to out
      - trim_yield; attenuation at ff; npn_vbe_rev
      - in CI: ff 61.0 dB; npn_vbe_rev 0.54 V worst; trim_yield recorded
+   * - W1
+     - The isolbox of each VDBA follower is lvs_ignore'd and absent from the extraction (about 113 fF from w to vdd each); nothing said so
+     - medium
+     - a pending row whose reason starts 'tool:' (vdba:isolbox; Magic extracts no isolbox) and the isolbox bench: the trim search and .ac at tt with the three isolation diodes appended to the extraction, against the plain extraction
+     - project rows cutoff_isolbox and attenuation_isolbox (tt)
+     - in CI: 2.037 MHz and 62.9 dB with the diodes; the plain extraction's figures are printed beside them (isolbox.fc_plain_mhz, isolbox.atten_plain_20mhz_db); the item stays open in signoff/pending
+   * - W2
+     - modulation_shift 0.97 mV at ss against 1.0 (3 % margin); in-band content near the cutoff reaches VDBA1's +/-V_T range
+     - medium
+     - runs with one suspect each put the shift at the TIA's input pair, whose tail could not follow the 20 MHz error at fb; pair degenerated by rppd (2.5 kOhm at 10 uA), cascode bias off the tail; VDBA1's base current across Ro and its pair give the rest, the clamps nothing (doc/failures.md); the in-band limit recorded by make large_signal
+     - modulation_shift at every corner on the extractions (at most 0.7 mV is the aim); make large_signal
+     - in CI: 0.20 / 0.31 / 0.16 mV (tt / ss / ff); make large_signal on 6ba4d06 (extracted): 1 % compression at 8.5 / 6.7 uA (1 MHz) and 2.9 / 2.3 uA (2 MHz) at tt / ss, the mean within 0.02 mV there (doc/studies.md, datasheet)
+   * - W3
+     - PSRR 35.6 (ss) to 39.4 dB against the 40 dB stretch row
+     - low
+     - an .ac on vdd with each block's supply apart put it in the TIA (s (Cc + Cm) / gm1 through the pmos cascode's source); Cc now feeds the source of nmos cascodes on the input pair
+     - psrr (stretch) at every corner
+     - in CI: 46.8 / 45.1 / 48.5 dB (tt / ss / ff), met
+   * - W4
+     - The review table lived in docs/review.md; the specification names doc/design_review.rst
+     - low
+     - this table, as reStructuredText, with the other documents beside it in doc/
+     - the file itself
+     - done
+   * - W5
+     - The IP had no symbol of its own
+     - low
+     - xschem/channel.sym, its netlist the SPICE level (spice/channel.spice)
+     - tests/test_symbol.py: a test schematic placing the symbol netlists with the pins in the .subckt's order and the SPICE level included
+     - in CI (pytest)

@@ -18,14 +18,19 @@ one rppd resistor and not the thermal voltage; a 4-bit current DAC trims the cut
            +----------------+  |   +----|---+ |  +----|---+ |  +----|---+      |
                                |     C1 = 32u |    C2 = 16u |    C3 = 8u       |
                                +--------------+-------------+------------------+  every n on out
+  every block is drawn (Magic) and every channel row runs on the four extractions:
+  tia (drawn): two-stage op-amp, degenerated nmos pair with nmos cascodes, Rf || Cf, Ro and Co
   filter_core (drawn): the three VDBAs, the capacitor array and nmos clamps from vin, w1 and w2 to out
-  bias: dVBE/R core (4 against 32 npn13G2, rppd R_B) with start-up
-        --> dac (4 bit, 0.692 + 0.044 x code of I0) --> three equal VDBA tail currents
+  bias (drawn): dVBE/R core (4 against 32 npn13G2, rppd R_B) with start-up
+        --> dac (drawn; 4 bit, 0.692 + 0.044 x code of I0) --> three equal VDBA tail currents
         --> TIA bias and the three follower biases
 ```
 
 The TIA's output passes a passive pole (Ro, Co, about 5 MHz) before the filter, so the channel
-rejects the line rate in the TIA as well as in the filter: about 61 dB at 20 MHz in all. The
+rejects the line rate in the TIA as well as in the filter: about 62 dB at 20 MHz in all. The TIA's
+compensation capacitor feeds the source of the nmos cascodes on its input pair, a node on the
+ground side, so supply ripple does not reach the output stage's gate through it (PSRR 45 dB or
+more), and the pair is degenerated so that the line-rate error at its input is not rectified. The
 clamps hold the off side of VDBA1 and VDBA2 within about a threshold while out charges at power-up;
 in use they carry no current.
 
@@ -42,25 +47,43 @@ in use they carry no current.
 ## Results
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
-the run that made it, the error budget (offset, noise and cutoff by source), the Verilog-A model
-and the plots. Its figures come from `.ci/run` on a clean clone of commit 97a28df with an empty
-HOME and nothing beside the clone (the filter core's Magic extraction with the tia, bias and dac
-schematics; 11.5 minutes on 8 cores), which ended in SIGNOFF PASS for both configurations with
-nothing open; `make test` on 694f6d1 gave the same figures for
-every row it had (gm_match came after it). Every binding row is met at every
-corner, among them the trimmed cutoff (1.971 to 2.087 MHz, limit 1.84 to 2.16), 61.0 dB at 20 MHz
-(at least 52), the offset (-5.05 to +6.06 mV worst, limit 8), 61.2 uVrms of noise (at most 150),
-234 uA of supply current (at most 400), and the model's cutoff within 0.3 % of the transistors'
-(within 3). The three stretch rows (untrimmed cutoff, transimpedance at the resistor corners, PSRR)
-are missed and reported. `signoff run --release` of both configurations on 97a28df, beside the
-locked limits, also ended in SIGNOFF PASS (10 minutes).
+the run that made it, the error budget, the in-band large-signal limit, the Verilog-A model, the
+layout and the plots. Its rows come from `.ci/run` on a clean clone of commit {CICOMMIT} with an
+empty HOME and nothing beside the clone: every block's Magic extraction, {CITIME} minutes on 8 idle
+cores (measured once, not a timed test; above the 20 minutes aimed at), SIGNOFF PASS for all five
+configurations. Every binding row is met at every corner on the four extractions, among them the
+trimmed cutoff (1.967 to 2.072 MHz, limit 1.84 to 2.16), 61.6 dB at 20 MHz (at least 52), the
+offset (-6.92 to +7.39 mV worst, at ff; limit 8), 66.3 uVrms of noise (at most 150), 245 uA of
+supply current (at most 400), the TIA's phase margin (73.9 deg worst, at least 55) and the model's
+cutoff within 0.25 % of the transistors' (within 3). The stretch row PSRR is met (45.1 dB worst);
+the other two stretch rows (untrimmed cutoff, transimpedance at the resistor corners) are missed
+and reported. modulation_shift is 0.31 mV worst (ss; limit 1.0 mV).
+
+Each drawn block is also signed off alone (`signoff/tia.toml`, `bias.toml`, `dac.toml`,
+`filter_core.toml`: DRC, LVS, one row on the block alone at tt, ss and ff, a planted layout fault).
+`signoff/pending` holds one item, `vdba:isolbox`: Magic extracts no isolbox, so the extracted core
+lacks the three followers' isolation junctions. The channel's isolbox bench stands beside it and
+holds the trimmed cutoff and the 20 MHz attenuation with those junctions appended (rows
+cutoff_isolbox and attenuation_isolbox).
+
+| Block | Drawn by | Size | Area |
+|---|---|---|---|
+| tia | `layout/tia.tcl` | 145.4 x 134.4 um | 19,542 um2 |
+| filter_core | `layout/filter_core.tcl` | 297.0 x 340.7 um | 101,173 um2 |
+| bias | `layout/bias.tcl` | 49.7 x 70.1 um | 3,478 um2 |
+| dac | `layout/dac.tcl` | 188.3 x 43.7 um | 8,225 um2 |
+| all four | | | 132,418 um2 |
+
+The areas are signoff's figures (`BLOCK.area_um2`) from the same run; the blocks are not yet
+placed together, so the channel's own outline is not drawn.
 
 The channel holds no logic: the trim code is four static pins, so no logic testbench, OpenROAD
 flow or logic fault applies.
 
 Records outside CI, each naming its netlists and commit: `doc/studies.md` (VDBA1's offset alone,
-trim yield over mismatch), `doc/crossings.md`, `doc/budget.md` (the error budget's runs) and
-`doc/model_records.md` (trim sweep, response, pattern and steps on the model).
+trim yield over mismatch, the in-band large-signal limit), `doc/crossings.md`, `doc/budget.md` (the
+error budget's runs) and `doc/model_records.md` (trim sweep, response, pattern and steps on the
+model). The records older than this layout name the netlists they ran on.
 
 ## Use
 
@@ -74,34 +97,35 @@ The main job, the channel bench at the typical corner, printing its figures:
 
     make channel
 
-The tests (Python tests, then the whole sign-off of the drawn core and of the channel at every
-corner, then the open list):
+It builds what the bench simulates first (the leaf netlists and every block's layout and
+extraction). The tests (Python tests, then the whole sign-off of each drawn block alone and of the
+channel at every corner, then the open list):
 
     make test
 
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
 `make model` compiles the Verilog-A model with OpenVAF into `build/models/`;
-`make layout` draws the filter core with Magic (kit PCells written by KLayout from `$PYTHON_EXE`)
-into `build/layout/` and extracts it. `.ci/run` took 11.5 minutes on 8 idle cores (measured
-once, not a timed test). `make vdba1_mismatch`, `make trim_yield`, `make crossings`, `make budget`,
-`make budget_cutoff` and `make model-records` are the records outside CI; each keeps its log in
-`build/studies/`. `make datasheet` rewrites the datasheet's table of rows and its response plot
+`make layout` draws every block with Magic (kit PCells written by KLayout from `$PYTHON_EXE`, one
+block at a time) into `build/layout/` and extracts it; `make layout-png` redraws the pictures in
+`doc/`. `.ci/run` runs `make channel`, then `make test`. `make vdba1_mismatch`, `make trim_yield`,
+`make crossings`, `make budget`, `make budget_cutoff`, `make model-records` and `make large_signal`
+are the records outside CI; each keeps its log in `build/studies/`. `make datasheet` rewrites the datasheet's table of rows and its response plot
 from the last `make test`.
 
 ## Contents
 
 | Path | What |
 |---|---|
-| `xschem/` | leaf cells: `tia`, `vdba`, `cap_array`, `bias`, `dac`, each a schematic and a symbol, with the reason for each size beside the device |
-| `spice/` | the levels above them: `filter_core` (three VDBAs, the capacitor array and the clamps; drawn) and `channel` (the IP, with its estimated wire loads) |
-| `layout/` | the Magic Tcl script that draws `filter_core`, and the KLayout script that writes the kit PCells it places |
+| `xschem/` | leaf cells: `tia`, `vdba`, `cap_array`, `bias`, `dac`, each a schematic and a symbol, with the reason for each size beside the device; `channel.sym`, the IP's symbol, whose netlist is the SPICE level |
+| `spice/` | the levels above them: `filter_core` (three VDBAs, the capacitor array and the clamps) and `channel` (the IP, with estimated wire loads on the nets between blocks) |
+| `layout/` | one Magic Tcl script a drawn block (`tia`, `filter_core`, `bias`, `dac`), the drawing procedures they share (`draw.tcl`), each block's list of kit PCells (`BLOCK.pcells`) and the KLayout script that writes them |
 | `models/` | the channel's Verilog-A model |
-| `benches/` | ngspice decks and the command benches (trim, thd, noise, psrr, tia_loop, vce, model) with their plumbing |
+| `benches/` | ngspice decks and the command benches (trim, thd, noise, psrr, tia_loop, vce, model, isolbox, and tia_alone for the TIA alone) with their plumbing; `large_signal` for the record |
 | `studies/` | configurations and scripts of the records outside CI, and the datasheet's generators |
 | `tolvane/` | Python: Mason's gain formula on the filter's signal-flow graph, capacitor values and predistortion, ngspice raw-file readers, the figures (cutoff, attenuation, gain error, THD, integrated noise, windows and fits of transients) |
 | `tests/` | pytest tests, typed test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations (`tolvane.toml` for the channel, `filter_core.toml` for the drawn core), the locked limits (a copy) and the open list |
-| `doc/` | the datasheet, the review table, the log of design failures, the records outside CI, the plots |
+| `signoff/` | the sign-off configurations (`tolvane.toml` for the channel, one for each drawn block alone), the locked limits (a copy) and the open list |
+| `doc/` | the datasheet, the review table (`design_review.rst`), the log of design failures, the records outside CI, the plots and layout pictures |
 
 ## The Python tool
 

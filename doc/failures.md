@@ -53,7 +53,8 @@ Each entry is a failure met while designing, its cause and the fix that went int
   0.65 mV, Rs's I x dR 0.40 and the mirror's dI over gm_eff 0.78. A 40/4 mirror halved its share
   but cut the phase margin at ff from 75 to 62 deg (the mirror pole). Fix: Rs 2.5 kOhm in 2 um wide
   stripes (gm_eff up, I x dR halved), mirror 28/2.8, Cc 1.6 pF for the higher gm_eff: the TIA alone
-  0.89 mV (tt) and 0.89 mV (ff) against 1.31 and 1.25, 77 deg at ff, modulation_shift 0.21 mV at ss.
+  0.91 mV (tt) and 0.89 mV (ff) against 1.32 and 1.25 (60 samples each), 77 deg at ff,
+  modulation_shift 0.21 mV at ss.
 
 ## bias
 

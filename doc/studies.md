@@ -45,6 +45,29 @@ nominal run in the same log misses the stretch row cutoff_untrimmed at ss and ff
 run on the schematic core (before the clamps from w1 and w2) gave 1.951 to 2.064 MHz trimmed, none
 untrimmable.
 
+## In-band large-signal limit (make large_signal)
+
+VDBA1's npn pair is linear only over about +/-V_T of v_p - v_n, and near the cutoff v_p - v_n is
+about as large as vin's swing (its share of vin is |1 - H|, about 1.0 at 1 MHz and 1.6 at 2 MHz), so
+in-band content on the photocurrent compresses the filter long before the linear range of out does.
+The bench (`benches/large_signal.py`, `studies/large_signal.toml`) takes the code chosen at 27 C,
+then drives a photocurrent sine about 75 uA at 1 MHz and at 2 MHz; out's fundamental over 16 whole
+periods, against its value at 1 uA, gives the compression. Eight bisections on the amplitude's
+logarithm between 1 and 75 uA find the amplitude for 1 % (within 1.7 %); the shift of out's mean at
+that amplitude is its mean over the same periods against the settled level before the tone. Run at
+tt and ss together on commit 6ba4d06, every block its Magic extraction, about 40 minutes beside
+another record.
+
+| Corner | Code | 1 MHz: sine for 1 % | its mean shift | 2 MHz: sine for 1 % | its mean shift | 75 uA at 1 / 2 MHz |
+|---|---|---|---|---|---|---|
+| tt (3.3 V, 27 C) | 8 | 8.5 uA | +0.021 mV | 2.9 uA | +0.000 mV | 57 % / 74 % compressed |
+| ss (3.0 V, -40 C) | 14 | 6.7 uA | +0.018 mV | 2.3 uA | -0.000 mV | 67 % / 80 % compressed |
+
+At those levels out carries about 17 and 4 mV peak (tt). The limit does not bind the monitor's
+use, the average of the optical power, whose line-rate content lies far above the cutoff (the
+modulation_shift row, 0.31 mV worst); it binds a reading taken while the power itself moves at
+1 to 2 MHz. ff was not run.
+
 ## Offset and noise budget (make budget)
 
 The channel's output offset over mismatch samples with one block's mismatch alone, its systematic
