@@ -265,15 +265,16 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
     saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + list(BIAS_NETS))
     control = [NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
     title = f"tolvane operating point: {state!r}"
+
     def attempt(seed):
         nodesets = [f".nodeset v({net})={value:.9g}" for net, value in sorted(seed.items())
                     if net not in ("0", "gnd")]
         return env.run(tag, env.deck(title, "\n".join([circuit, extra, *nodesets]), control, temp=temp,
                                      above=above))
 
-    # Newton near the edge of convergence fails or not with a millivolt's change of its start (the
-    # bias cell's dummy npn13G2 sit at zero bias), so a failed start is tried once more from the
-    # nets half a microsecond earlier; the check against the settled nets stays
+    # a start that fails is tried once more from the nets half a microsecond earlier: near the edge
+    # of convergence (as with the bias cell's zero-bias dummy npn13G2, since removed) Newton failed
+    # from one and converged from the other; the check against the settled nets stays
     try:
         try:
             output = attempt(state.settled)

@@ -1,4 +1,4 @@
-"""Isolbox bench: the trim bench's code search and .ac at 27 C on the channel as extracted, and
+"""Isolbox bench: the trim bench's code search at 27 C and its .ac on the channel as extracted, and
 again with the three followers' isolation diodes appended to the extracted core.
 
 Magic extracts no isolbox, so the drawn core's extraction lacks each follower's p-well to n-well and

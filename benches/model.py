@@ -231,7 +231,8 @@ def main():
     ends = []
     for code in CHECK_CODES:
         held = settle(env, f"settle_code{code}", [State(code, LIGHT_UA) for _ in range(HELD_SEGMENTS)])
-        states += held
+        # the held segments before the last are there to settle, not to be checked
+        states.append(held[-1])
         ends.append(held[-1])
     state = states[LEVELS_UA.index(LIGHT_UA)]
     _, plots = injected_runs(env, state)

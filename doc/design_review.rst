@@ -33,7 +33,7 @@ every block extracted, unless the row says otherwise.
      - high
      - Cf across Rf; VDBA3 follower gm of 1 mS or more; vin and out routed apart; every AC row is photocurrent to out
      - attenuation_20mhz at every corner and temperature; filter_atten_20mhz_db printed by the trim bench
-     - in CI: 61.0 dB worst, met at every corner and temperature; the filter alone 47.6 to 50.9 dB; see V1, V2
+     - in CI: 61.6 dB worst, met at every corner and temperature (the filter alone printed as filter_atten_20mhz_db); see V1, V2
    * - R3
      - One-to-eight single devices give a bias-core sigma of 5.1 %, more than the DAC can trim
      - high
@@ -63,7 +63,7 @@ every block extracted, unless the row says otherwise.
      - high
      - nmos diode clamps to out from vin (and from w1, w2 for VCE; see V4) in the filter core
      - npn_vbe_rev (project row, 0.9 V) in the stress bench
-     - in CI: 0.54 V worst (ss)
+     - in CI: 0.62 V worst (ss)
    * - R8
      - Mirror poles at 50 to 100 MHz and the out pole raise the cutoff 2 to 5 %; a low-frequency model misses 3 %
      - medium
@@ -105,13 +105,13 @@ every block extracted, unless the row says otherwise.
      - high
      - the TIA's output pole (V2); no capacitor on VDBA1's tail
      - attenuation_20mhz at every corner, temperature and light level; filter_atten_20mhz_db printed
-     - in CI: 61.0 dB worst (target 56)
+     - in CI: 61.6 dB worst (target 56)
    * - V2
      - The TIA rejected nothing at 20 MHz in the dark: its Rf Cf pole lies above its loop crossover
      - high
      - rppd Ro 10 kOhm and cap_cmim Co 3.1 pF after the op-amp, about 5 MHz with VDBA1's input
      - attenuation_20mhz; tia_phase_margin with Ro and Co in place
-     - in CI: 61.0 dB; phase margin 69.7 deg worst (ff)
+     - in CI: 61.6 dB; phase margin 73.9 deg worst (ff)
    * - V3
      - Under the 20 MHz square VDBA1's input carried about +/-100 mV and out's mean moved 3.3 mV
      - medium
@@ -123,13 +123,13 @@ every block extracted, unless the row says otherwise.
      - high
      - clamps removed; nmos diode clamps from vin, w1 and w2 to out; AC benches take Newton from a settle transient (gmin or source stepping where Newton cycles, never the transient fallback), checked within 2 mV; project row settle
      - op_err_mv printed by every AC bench; settle
-     - in CI: op_err_mv 0.45 mV worst; settle 12.8 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient
+     - in CI: every operating point within 2 mV of its settled nets; settle 12.7 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient
    * - V5
      - Benches gated only on the bias window; the THD bench ran at code 7 and 108.7 mV peak
      - high
      - every bench fits its own transimpedance and checks its settled levels within 30 mV, drift and recovery; thd runs its own code search, sets 100 mV from its fit and checks its mean and fundamental
      - a copy with VDBA2's tail cut (scratch, not a CI fault) withheld every figure of channel, vce, idd, startup, offset and dc; thd at every corner
-     - stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -47.8 dBc worst (ss, 99.8 mV)
+     - stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -47.6 dBc worst (ss)
    * - V6
      - VDBA mirror in triode at tt; XMPF's n-well on z; isolbox junctions
      - medium
@@ -147,13 +147,13 @@ every block extracted, unless the row says otherwise.
      - high
      - .ac and .noise from the solvable operating point
      - whole sign-off time
-     - make test about 7 minutes on 8 idle cores; a trim run at 105 C with tone states about 3.5 minutes
+     - .ci/run 16.9 minutes on 8 idle cores with every block extracted (README); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
    * - R12
      - A tail capacitor on VDBA1 modulates gm at 200 kHz (THD -36 to -38 dBc)
      - high
      - no tail capacitor
      - thd at every corner; attenuation_20mhz
-     - in CI: thd -47.8 dBc worst; attenuation 61.0 dB
+     - in CI: thd -47.6 dBc worst; attenuation 61.6 dB
    * - R13
      - The tail capacitor makes the pair rectify 20 MHz modulation
      - high
@@ -177,7 +177,7 @@ every block extracted, unless the row says otherwise.
      - medium
      - DAC of V7; pole about 5 MHz; nmos clamp from vin to out
      - trim_yield; attenuation at ff; npn_vbe_rev
-     - in CI: ff 61.0 dB; npn_vbe_rev 0.54 V worst; trim_yield recorded
+     - in CI: ff 61.9 dB; npn_vbe_rev 0.62 V worst; trim_yield recorded
    * - W1
      - The isolbox of each VDBA follower is lvs_ignore'd and absent from the extraction (about 113 fF from w to vdd each); nothing said so
      - medium

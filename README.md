@@ -48,9 +48,9 @@ in use they carry no current.
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
 the run that made it, the error budget, the in-band large-signal limit, the Verilog-A model, the
-layout and the plots. Its rows come from `.ci/run` on a clean clone of commit {CICOMMIT} with an
-empty HOME and nothing beside the clone: every block's Magic extraction, {CITIME} minutes on 8 idle
-cores (measured once, not a timed test; above the 20 minutes aimed at), SIGNOFF PASS for all five
+layout and the plots. Its rows come from `.ci/run` on a clean clone of commit a4b182a with an
+empty HOME and nothing beside the clone: every block's Magic extraction, 16.9 minutes on 8 idle
+cores (measured once, not a timed test), SIGNOFF PASS for all five
 configurations. Every binding row is met at every corner on the four extractions, among them the
 trimmed cutoff (1.967 to 2.072 MHz, limit 1.84 to 2.16), 61.6 dB at 20 MHz (at least 52), the
 offset (-6.92 to +7.39 mV worst, at ff; limit 8), 66.3 uVrms of noise (at most 150), 245 uA of

@@ -260,3 +260,6 @@ Each entry is a failure met while designing, its cause and the fix that went int
 - Settled from its own ramp, code 0 at ss (-40 C) was still 1.9 mV off at 30 us, and its Newton
   point lay 2.36 mV from that reading, so the bench withheld its figures. Fix: each checked code is
   held for three segments and read at the last.
+- Under the planted DAC fault the model bench withheld its figures at ss: the first of the three
+  held segments of code 0 was 45 mV off the fit, though only the last is read. Fix: only the last
+  held segment is checked.
