@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png blocks-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal
 
 all: netlists
 
@@ -53,14 +53,19 @@ build/netlist/lvs/vdba.spice: xschem/vdba.sch xschem/vdba.sym
 build/netlist/filter_core.spice: spice/filter_core.spice build/netlist/lvs/vdba.spice build/netlist/cap_array.spice
 	cat $^ >$@
 
-# a picture of each drawn block for the documents
-layout-png: $(DRAWN:%=doc/%_layout.png)
+# a picture of each drawn block for the documents, framed to its shape, and the blocks in a row
+# to one scale (blocks-png), in the datasheet's order
+BLOCK_ROW := $(foreach block,tia filter_core bias dac,$(filter $(block),$(DRAWN))) $(filter-out tia filter_core bias dac,$(DRAWN))
 
-doc/%_layout.png: build/layout/%.gds
-	$(KLAYOUT_PYTHON) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); \
-	  view.load_layout(sys.argv[1]); view.load_layer_props(sys.argv[2]); view.set_config("text-visible", "false"); \
-	  view.max_hier(); view.zoom_fit(); \
-	  view.save_image(sys.argv[3], 600, 800)' $< $(LAYER_PROPERTIES) $@
+layout-png: $(DRAWN:%=doc/%_layout.png) blocks-png
+
+blocks-png: doc/blocks_layout.png
+
+doc/%_layout.png: build/layout/%.gds studies/layout_png.py
+	$(KLAYOUT_PYTHON) -m studies.layout_png $(LAYER_PROPERTIES) $@ $<
+
+doc/blocks_layout.png: $(DRAWN:%=build/layout/%.gds) studies/layout_png.py
+	$(KLAYOUT_PYTHON) -m studies.layout_png $(LAYER_PROPERTIES) $@ $(BLOCK_ROW:%=build/layout/%.gds)
 
 # the channel's Verilog-A model; the bench that sets its parameters loads it from here
 model: build/models/tolvane_channel.osdi

@@ -106,10 +106,12 @@ channel at every corner, then the open list):
 `make netlists` writes the leaf cells' SPICE from the xschem schematics into `build/netlist/`;
 `make model` compiles the Verilog-A model with OpenVAF into `build/models/`;
 `make layout` draws every block with Magic (kit PCells written by KLayout from `$PYTHON_EXE`, one
-block at a time) into `build/layout/` and extracts it; `make layout-png` redraws the pictures in
-`doc/`. `.ci/run` runs `make channel`, then `make test`. `make vdba1_mismatch`, `make trim_yield`,
-`make crossings`, `make budget`, `make budget_cutoff`, `make model-records` and `make large_signal`
-are the records outside CI; each keeps its log in `build/studies/`. `make datasheet` rewrites the datasheet's table of rows and its response plot
+block at a time) into `build/layout/` and extracts it; `make layout-png` redraws the picture of
+each block in `doc/` and `doc/blocks_layout.png`, the four blocks side by side to one scale, which
+`make blocks-png` redraws alone. `.ci/run` runs `make channel`, then `make test`.
+`make vdba1_mismatch`, `make trim_yield`, `make crossings`, `make budget`, `make budget_cutoff`,
+`make model-records` and `make large_signal` are the records outside CI; each keeps its log in
+`build/studies/`. `make datasheet` rewrites the datasheet's table of rows and its response plot
 from the last `make test`.
 
 ## Contents

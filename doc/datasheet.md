@@ -315,6 +315,12 @@ units border the substrate ring, a systematic shift of the ratio that the trim r
 rest of the bias core's spread. The blocks are not yet placed together; the channel's own outline
 and its wiring between blocks are the estimated loads in `spice/channel.spice`.
 
+The first picture below shows the four drawn blocks side by side to one scale, rendered with
+KLayout by `make blocks-png` from the GDS files that `make layout` wrote at commit d243e9e. The four
+after it show one block each, framed to the block's own shape, and `make layout-png` renders all five.
+
+![the four blocks side by side](blocks_layout.png)
+
 ![tia layout](tia_layout.png)
 
 ![filter core layout](filter_core_layout.png)
