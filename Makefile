@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png blocks-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png blocks-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density offset_record seeds model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal
 
 all: netlists
 
@@ -152,40 +152,72 @@ large_signal: netlists layout | build/studies
 	set -o pipefail; { $(call at_corners,studies/large_signal.toml,large_signal,$(LARGE_SIGNAL_CORNERS),build/studies/large_signal); \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
-# the offset and noise budget by block, on the schematic netlists (doc/budget.md): the offset
-# bench with one block's mismatch alone, 30 samples at tt and ff (4 at a time), a run with none
-# to show that the switch acts, the dark offset split at its nodes, and the noise split by block
+# the offset and noise budget by block (doc/budget.md), on the schematic netlists and on the four
+# blocks' extractions: the offset bench with one block's mismatch alone, 30 samples at tt and ff (4
+# at a time), a run with none to show that the switch acts, the dark offset split at its nodes, and
+# the noise split by block; each source's runs in build/budget/SOURCE/runs with the commit they ran on
 BUDGET_BLOCKS := tia pair mirror rest all
 BUDGET_CORNERS := tt ff
+BUDGET_SOURCES := schematic extracted
 
 budget: budget_offset noise_density
 
-build/budget/all/tia.spice: studies/budget_netlists.py $(NETLISTS) build/netlist/filter_core.spice
-	$(PYTHON) studies/budget_netlists.py build/netlist build/budget
+build/budget/schematic/all/tia.spice: studies/budget_netlists.py $(NETLISTS) build/netlist/filter_core.spice
+	$(PYTHON) studies/budget_netlists.py schematic build/netlist build/budget/schematic
 
-budget_offset: build/budget/all/tia.spice | build/studies
+# the extractions are written by make layout
+build/budget/extracted/all/tia.spice: studies/budget_netlists.py $(DRAWN:%=build/layout/%.gds)
+	$(MAKE) --no-print-directory layout
+	$(PYTHON) studies/budget_netlists.py extracted build/extracted build/budget/extracted
+
+BUDGET_NETLISTS := $(BUDGET_SOURCES:%=build/budget/%/all/tia.spice)
+
+budget_offset: $(BUDGET_NETLISTS) | build/studies
 	@# the run with no mismatch has no spread for the row to judge: budget_summary checks it
-	set -o pipefail; { status=0; \
-	  signoff sim studies/budget.toml offset -D block=none --corner tt --samples 4 -j 4 \
-	    --out build/budget/runs/offset_none_tt; \
+	set -o pipefail; { status=0; for source in $(BUDGET_SOURCES); do runs=build/budget/$$source/runs; \
+	  mkdir -p $$runs; \
+	  { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } >$$runs/tree_offset.txt; \
+	  signoff sim studies/budget.toml offset -D source=$$source -D block=none --corner tt --samples 4 -j 4 \
+	    --out $$runs/offset_none_tt; \
 	  for corner in $(BUDGET_CORNERS); do for block in $(BUDGET_BLOCKS); do \
-	    signoff sim studies/budget.toml offset -D block=$$block --corner $$corner --samples 30 -j 4 \
-	      --out build/budget/runs/offset_$${block}_$$corner || status=1; \
+	    signoff sim studies/budget.toml offset -D source=$$source -D block=$$block --corner $$corner \
+	      --samples 30 -j 4 --out $$runs/offset_$${block}_$$corner || status=1; \
 	  done; done; \
-	  $(PYTHON) studies/budget_summary.py build/budget/runs || status=1; \
-	  exit $$status; } 2>&1 | tee build/studies/$@.log
+	  echo "$$source:"; $(PYTHON) studies/budget_summary.py $$runs || status=1; \
+	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
-budget_split: build/budget/all/tia.spice | build/studies
-	set -o pipefail; { status=0; \
-	  signoff sim studies/budget.toml budget_systematic -D block=all --corner tt \
-	    --out build/budget/runs/systematic_tt || status=1; \
-	  signoff sim studies/budget.toml budget_noise -D block=all --corner tt \
-	    --out build/budget/runs/noise_tt || status=1; \
-	  exit $$status; } 2>&1 | tee build/studies/$@.log
+budget_split: $(BUDGET_NETLISTS) | build/studies
+	set -o pipefail; { status=0; for source in $(BUDGET_SOURCES); do runs=build/budget/$$source/runs; \
+	  mkdir -p $$runs; \
+	  { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } >$$runs/tree_split.txt; \
+	  signoff sim studies/budget.toml budget_systematic -D source=$$source -D block=all --corner tt \
+	    --out $$runs/systematic_tt || status=1; \
+	  signoff sim studies/budget.toml budget_noise -D source=$$source -D block=all --corner tt \
+	    --out $$runs/noise_tt || status=1; \
+	done; exit $$status; } 2>&1 | tee build/studies/$@.log
 
-# the total output noise density of the budget_split run
+# the total output noise density of the budget_split run on the extractions
 noise_density: budget_split
-	$(PYTHON) -m studies.noise_plot build/budget/runs/noise_tt/spec/budget_noise/tt/noise.raw doc/noise_density.png
+	$(PYTHON) -m studies.noise_plot build/budget/extracted/runs/noise_tt/spec/budget_noise/tt/noise.raw doc/noise_density.png
+
+# the offset rows' record outside CI (doc/studies.md): the offset bench over 100 fixed-seed
+# mismatch samples at ff on the extractions, four at a time
+offset_record: netlists layout | build/studies
+	set -o pipefail; { { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } \
+	    >build/studies/offset_record_tree.txt; \
+	  signoff sim signoff/tolvane.toml offset --corner ff --samples 100 -j 4 --out build/studies/offset_record; \
+	} 2>&1 | tee build/studies/$@.log
+
+# the nodesets from which the benches start (benches/seeds, written by benches/seeds.py under
+# studies/seeds.toml): the dark channel at code 7 at each corner, supply and temperature the
+# sign-off runs, four at a time; rerun after a change to a block, and commit the seeds
+seeds: netlists layout | build/studies
+	set -o pipefail; { status=0; \
+	  signoff sim studies/seeds.toml seeds --corner tt --at vdd=3.0,3.3,3.6 --at temp=-40,27,105 -j 4 \
+	    --out build/seeds/tt || status=1; \
+	  signoff sim studies/seeds.toml seeds --corner ss,ff --at temp=-40,27,105 -j 4 --out build/seeds/ssff \
+	    || status=1; \
+	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 # the cutoff budget (doc/budget.md): the trim bench at tt, ss and ff on the extracted core and on
 # the schematic core (--schematic), two runs at a time; at tt, 30 samples with the bias cell's
@@ -211,14 +243,14 @@ budget_cutoff_corners: netlists layout | build/studies
 	  for kind in extracted schematic; do for corner in tt ss ff; do cat $$runs/trim_$${kind}_$$corner.log; done; done; \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
-budget_cutoff_samples: build/budget/all/tia.spice | build/studies
+budget_cutoff_samples: $(BUDGET_NETLISTS) | build/studies
 	@mkdir -p build/budget/cutoff
 	set -o pipefail; { status=0; runs=build/budget/cutoff; \
 	  { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } >$$runs/tree_samples.txt; \
-	  for entry in $(BUDGET_CUTOFF_SAMPLES); do \
-	    signoff sim studies/budget_cutoff.toml trim -D block=$${entry%:*} --corner tt --samples $${entry#*:} -j 2 \
-	      --out $$runs/samples_$${entry%:*} || status=1; \
-	  done; \
+	  for source in $(BUDGET_SOURCES); do for entry in $(BUDGET_CUTOFF_SAMPLES); do \
+	    signoff sim studies/budget_cutoff.toml trim -D source=$$source -D block=$${entry%:*} --corner tt \
+	      --samples $${entry#*:} -j 2 --out $$runs/samples_$${source}_$${entry%:*} || status=1; \
+	  done; done; \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
 # records of the Verilog-A model (doc/model_records.md): the model bench at each corner, three at

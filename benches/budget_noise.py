@@ -21,12 +21,42 @@ BLOCKS = [
     ("bias_dac", re.compile(r"\bxdut\.x(bias|dac)\.")),
     ("rest", re.compile(r".")),
 ]
+# the extracted core is flat: its devices (xdut.xcore.xN) go to VDBA k by their nets, first the
+# VDBA's own inner nets x<k>_*, then its capacitor node, follower bias and tail; the rest (the
+# clamps) stays in the rest, as in the schematic, where they lie outside the vdba instances
+CORE_DEVICE = re.compile(r"\bxdut\.xcore\.(x[^.]+)\.")
 TOTAL = "onoise_spectrum"
 # the blocks' root-sum-square against the total, relative
 ADD_UP = 1e-3
 
 
-def block_of(vector):
+def flat_core(netlist):
+    """{device: vdba block} of an extracted (flat) filter_core in the run's netlist; empty when the
+    core holds vdba instances (the schematic)."""
+    found, inside, vdbas = {}, False, False
+    for line in re.sub(r"\n\+", " ", netlist).splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "filter_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            *nodes, model = [w for w in words[1:] if "=" not in w]
+            vdbas |= model in ("vdba", "vdba1")
+            for k in (1, 2, 3):
+                own = {f"z{k}", f"ib_buf{k}", f"it{k}"}
+                if any(n.startswith(f"x{k}_") for n in nodes) or own & set(nodes):
+                    found[words[0]] = f"vdba{k}"
+                    break
+    return {} if vdbas else found
+
+
+def block_of(vector, flat):
+    match = CORE_DEVICE.search(vector.lower())
+    if flat and match:
+        return flat.get(match.group(1), "rest")
     for name, pattern in BLOCKS:
         if pattern.search(vector.lower()):
             return name
@@ -44,6 +74,10 @@ def device_totals(names):
 
 def main():
     env = Environment()
+    flat = flat_core(env.netlist)
+    if flat:
+        counts = {b: sum(1 for v in flat.values() if v == b) for b in sorted(set(flat.values()))}
+        print(f"budget_noise: extracted core, devices by block from their nets: {counts}", file=sys.stderr)
     dark, state = settle(env, "settle", [State(CODE, 0), State(CODE, LIGHT_UA)])
     analyses = [f"noise v(out) ipd dec 20 {LOW_HZ:g} {SWEEP_HZ:g} 1", "setplot noise1",
                 "write contributions.raw", f"write noise.raw {TOTAL}",
@@ -61,7 +95,7 @@ def main():
         power = {}
         for vector in devices:
             share = measure.integrated_noise(freqs, plot[vector].real, LOW_HZ, HIGH_HZ)
-            power[block_of(vector)] = power.get(block_of(vector), 0.0) + share ** 2
+            power[block_of(vector, flat)] = power.get(block_of(vector, flat), 0.0) + share ** 2
     except measure.MeasureError as err:
         raise BenchError(str(err)) from None
 
@@ -74,7 +108,7 @@ def main():
     largest = sorted(((measure.integrated_noise(freqs, plot[v].real, LOW_HZ, HIGH_HZ), v) for v in devices),
                      reverse=True)[:12]
     for value, vector in largest:
-        print(f"budget_noise: {vector} ({block_of(vector)}): {value * 1e6:.3f} uVrms", file=sys.stderr)
+        print(f"budget_noise: {vector} ({block_of(vector, flat)}): {value * 1e6:.3f} uVrms", file=sys.stderr)
 
     resistance = printed_value(output, "v(rtest)") / 10e-6
     thermal = math.sqrt(4 * BOLTZMANN * (env.temp + 273.15) * resistance)

@@ -21,7 +21,12 @@ FIT_RANGE_OHM = (1.6e3, 2.4e3)
 FIT_SPAN_UA = 50.0
 OP_WINDOW_MV = 2.0
 
-# nets whose operating point must match the settled transient
+# nodesets of the dark channel at code 7 at each corner, supply and temperature (benches/seeds.py)
+SEEDS = ROOT / "benches" / "seeds"
+SEED_CODE = 7
+SEED_NAME = re.compile(r"(?P<corner>.+)_(?P<vdd>[0-9.]+)V_(?P<temp>-?[0-9.]+)C\.nodeset$")
+
+# nets whose operating point must match the state it was solved from
 CHECKED_NETS = {"out": "out", "vin": "xdut.vin", "w1": "xdut.xcore.w1", "w2": "xdut.xcore.w2",
                 "z1": "xdut.xcore.z1", "z2": "xdut.xcore.z2", "z3": "xdut.xcore.z3"}
 BIAS_NETS = ("xdut.xbias.rb_p", "xdut.xbias.rb_m", "rrep")
@@ -55,10 +60,15 @@ xrrep2 rrep_1 rrep_2 0 rppd w=1u l=6.87u b=0 m=1
 xrrep3 rrep_2 0 0 rppd w=1u l=6.87u b=0 m=1
 """
 
-# settle transient: supply ramp, then one segment per state; a state is read at its segment's end
+# the seeds' settle transient (make seeds): supply ramp, then one segment per state; a state is read
+# at its segment's end. The benches' settle starts from a seed instead and holds it SEED_HOLD_US.
 RAMP_US = 10.0
 FIRST_END_US = 30.0
+SEED_HOLD_US = 1.0
 SEGMENT_US = 4.0
+# the steps from a seed take a microsecond: at 100 ns a step from code 7 to code 0 stopped ngspice
+# (timestep too small; an npn13G2's self-heating node took NaN) at tt, 27 C
+SEED_EDGE_US = 1.0
 EDGE_US = 0.1
 GRID_US = 0.5
 # at 100 ns the ramp stopped at ff with 'timestep too small' in VDBA1's pair; 20 ns gave the trim
@@ -91,6 +101,8 @@ class Environment:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.process = os.environ["SIGNOFF_PROCESS"]
         except (KeyError, OSError, ValueError) as err:
             raise BenchError(f"signoff environment incomplete: {err}") from None
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -162,7 +174,7 @@ def main_guard(name, body):
         return 1
 
 
-# operating point from a settle transient
+# one state of the channel, settled at DC from a seed (or by the seeds' transient), then solved
 class State:
     """One settled condition of the channel: trim code and photocurrent."""
 
@@ -173,13 +185,14 @@ class State:
         self.earlier = {}
         self.solved = {}
         self.stepped = False
+        self.seeded = False
 
     def __repr__(self):
         return f"code {self.code}, {self.light_ua:g} uA"
 
     @property
     def ib_ua(self):
-        """Bias current of the operating point, or of the settled transient before it is solved."""
+        """Bias current of the operating point, or of the settled state before it is solved."""
         rb_p, rb_m, rep = ((self.solved or self.settled)[n] for n in BIAS_NETS)
         return 1e6 * (rb_p - rb_m) / (rep / 10e-6)
 
@@ -209,6 +222,57 @@ def staircase(values, ends, start=0.0):
 
 
 def settle(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
+    """Every circuit net of each state, settled: a transient at the run's supply that starts from the
+    nearest seed (its nets held by .ic while the initial operating point solves the devices' inner
+    nodes; with uic those started at zero and an npn13G2 took NaN at tt, -40 C), holds the seed's
+    code in the dark for SEED_HOLD_US and then steps to each state in turn, SEGMENT_US each; a state
+    is read at its segment's end. The figures then come from Newton's operating point from those
+    nets (solve), which must lie within 2 mV of them."""
+    seed = nearest_seed(env, env.temp if temp is None else temp)
+    initial = [".ic " + line[len(".nodeset "):] for line in seed.read_text().splitlines()
+               if line.startswith(".nodeset")]
+    ends = [SEED_HOLD_US + SEGMENT_US * (i + 1) for i in range(len(states))]
+    bits = [trim_levels(s.code, "{vdd}") for s in states]
+    seed_bits = trim_levels(SEED_CODE, "{vdd}")
+    trim = [steps(seed_bits[bit], [b[bit] for b in bits], ends) for bit in range(4)]
+    light = steps("0", [f"{s.light_ua:g}u" for s in states], ends)
+    circuit = fixture("dc {vdd}", "dc 1.2", light, trim, dut) + extra
+    stop = ends[-1]
+    control = [NEWTON, f"tran {GRID_US:g}u {stop:g}u 0 {MAX_STEP_NS:g}n", "linearize", f"write {tag}.raw"]
+    title = f"tolvane settle from seed {seed.name}: " + "; ".join(map(repr, states))
+    output = env.run(tag, env.deck(title, "\n".join([circuit, *initial]), control, temp=temp, above=above))
+    if FALLBACKS.search(output):
+        raise BenchError(f"{tag}: ngspice left Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
+    read_segments(env, tag, states, ends)
+    for state in states:
+        state.seeded = True
+    return states
+
+
+def steps(start, values, ends):
+    """pwl text: start until the first segment begins, then a ramp of SEED_EDGE_US into each value."""
+    points = [(0.0, start)]
+    for begin, before, after in zip([ends[0] - SEGMENT_US] + ends[:-1], [start] + values[:-1], values):
+        points += [(begin, before), (begin + SEED_EDGE_US, after)]
+    return "pwl(" + " ".join(f"{t:g}u {v}" for t, v in points) + ")"
+
+
+def nearest_seed(env, temp):
+    """The seed of the run's corner (or, failing that, of its process) nearest in temperature and
+    supply: benches/seeds, written by make seeds."""
+    found = []
+    for path in SEEDS.glob("*.nodeset"):
+        match = SEED_NAME.match(path.name)
+        if match:
+            found.append((match["corner"], float(match["vdd"]), float(match["temp"]), path))
+    for name in (env.corner, env.process):
+        candidates = [f for f in found if f[0] == name]
+        if candidates:
+            return min(candidates, key=lambda f: abs(f[2] - temp) / 65 + abs(f[1] - env.vdd) / 0.3)[3]
+    raise BenchError(f"no seed in {SEEDS} for corner {env.corner} or process {env.process}; run make seeds")
+
+
+def settle_transient(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
     """Supply ramp, then each state in turn; fills every circuit net's settled value into each state."""
     ends = segment_ends(states)
     bits = [trim_levels(s.code, "{vdd}") for s in states]
@@ -219,10 +283,16 @@ def settle(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
     control = [f"tran {GRID_US:g}u {stop:g}u 0 {MAX_STEP_NS:g}n uic", "linearize", f"write {tag}.raw"]
     title = "tolvane settle: " + "; ".join(map(repr, states))
     env.run(tag, env.deck(title, circuit, control, temp=temp, above=above))
+    return read_segments(env, tag, states, ends)
+
+
+def read_segments(env, tag, states, ends):
+    """Fills each state's nets at its segment's end, and GRID_US before it, from the transient."""
     try:
         plot = read_plot(env.folder / f"{tag}.raw", "transient")
     except SpiceOutputError as err:
         raise BenchError(str(err)) from None
+    stop = ends[-1]
     time = plot.scale
     if time[-1] < stop * 1e-6 * (1 - 1e-9):
         raise BenchError(f"{tag}: the transient ended early, at {time[-1]:g} s")
@@ -262,7 +332,7 @@ def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="
         raise BenchError(f"{state!r} has not been settled")
     trim = trim_levels(state.code, "{vdd}")
     circuit = fixture(f"dc {{vdd}} {supply_ac}", "dc 1.2", f"dc {state.light_ua:g}u {light_ac}", trim, dut)
-    saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + list(BIAS_NETS))
+    saved = " ".join(f"v({n})" for n in list(CHECKED_NETS.values()) + ["vref"] + list(BIAS_NETS))
     control = [NEWTON, "op", f"write {tag}_op.raw {saved}", *analyses]
     title = f"tolvane operating point: {state!r}"
 
@@ -332,8 +402,9 @@ def report(name, states):
     solved = [s for s in states if s.solved]
     for state in solved:
         how = "gmin or source stepping, then Newton" if state.stepped else "Newton"
-        print(f"{name}: {state!r}: operating point by {how}, within {state.op_err_mv:.3g} mV of the settled "
-              f"nets", file=sys.stderr)
+        start = "the nets settled from its seed" if state.seeded else "the settled transient"
+        print(f"{name}: {state!r}: operating point by {how}, within {state.op_err_mv:.3g} mV of {start}",
+              file=sys.stderr)
         good &= state.op_err_mv <= OP_WINDOW_MV
     good &= bias_in_window(*(s.ib_ua for s in states))
     print(f"ib_ua = {min(s.ib_ua for s in states):.4g}")
@@ -344,8 +415,8 @@ def report(name, states):
     print(f"fit_kohm = {fit / 1e3:.5g}")
     print(f"fit_err_mv = {measure.farthest([e for _, e in errors], 0.0) * 1e3:.4g}")
     if not good:
-        print(f"{name}: a bias outside 4 .. 20 uA, an operating point more than 2 mV from the settled "
-              f"transient, a fitted transimpedance outside 1.6 .. 2.4 kOhm, or out more than 30 mV from "
+        print(f"{name}: a bias outside 4 .. 20 uA, an operating point more than 2 mV from its settled "
+              f"state, a fitted transimpedance outside 1.6 .. 2.4 kOhm, or out more than 30 mV from "
               f"vref + Zt x Iph; figures withheld", file=sys.stderr)
     return good
 

@@ -30,7 +30,6 @@ LIGHT_UA = 75
 LEVELS_UA = (0, LIGHT_UA, 150)
 # the model's law of trim against the transistors at the ends of the code range
 CHECK_CODES = (0, 15)
-HELD_SEGMENTS = 3
 LOW_HZ = 1e3
 SWEEP = "ac dec 100 1k 100meg"
 ADC_LOAD_F = 2e-12
@@ -225,15 +224,9 @@ def transistor_response(env, state):
 def main():
     env = Environment()
     states = settle(env, "settle", [State(CODE, light) for light in LEVELS_UA])
-    # each checked code settles from its own supply ramp, held for three segments and read at the
-    # last: a code step in the same transient stopped ngspice once (npn13G2's thermal node took NaN
-    # with a planted tail fault), and code 0 at ss and -40 C is still 2 mV off at the first
-    ends = []
-    for code in CHECK_CODES:
-        held = settle(env, f"settle_code{code}", [State(code, LIGHT_UA) for _ in range(HELD_SEGMENTS)])
-        # the held segments before the last are there to settle, not to be checked
-        states.append(held[-1])
-        ends.append(held[-1])
+    # each checked code at DC from the seed, its own sweep
+    ends = settle(env, "settle_codes", [State(code, LIGHT_UA) for code in CHECK_CODES])
+    states += ends
     state = states[LEVELS_UA.index(LIGHT_UA)]
     _, plots = injected_runs(env, state)
     freqs = plots["a"].scale.real

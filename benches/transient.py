@@ -165,6 +165,12 @@ def channel_figures(record):
         "mod_shift_signed_mv": 1e3 * shift,
         "mod_shift_mv": 1e3 * abs(shift),
     }
+    # what the ADC sees at power-up: out's highest point before the settled window, and when it
+    # comes, from the end of the supply ramp
+    rising = record.time <= settled.start
+    peak = int(numpy.argmax(out[rising]))
+    figures["powerup_peak_v"] = float(out[rising][peak])
+    figures["powerup_peak_us"] = 1e6 * (float(record.time[rising][peak]) - RAMP_END)
     step_back = record.overloads[0][1]
     figures["settle_us"] = settling(record, RAMP_END, settled.stop, final)
     figures["recovery_us"] = settling(record, step_back, record.window("recovered").stop, final)
@@ -181,19 +187,6 @@ def settling(record, start, stop, final):
         return None
 
 
-def dc_figures(record):
-    levels = levels_of(record)
-    lights = [level.light for level in levels]
-    slopes = measure.incremental_slopes(lights, [level.out for level in levels])
-    return {"zt_kohm": measure.farthest(slopes, TRANSIMPEDANCE) / 1e3,
-            "vout_dark_v": record.mean("v(out)", record.levels[0])}
-
-
-def offset_figures(record):
-    dark = record.window("dark")
-    return {"vos_mv": 1e3 * (record.mean("v(out)", dark) - record.mean("v(vref)", dark))}
-
-
 def idd_figures(record):
     dark = record.window("dark")
     return {"idd_ua": -1e6 * record.mean("i(vsup)", dark)}
@@ -207,17 +200,11 @@ def startup_figures(record):
     return {"iref_ua": 1e6 * current, "ib_ratio": current / ideal}
 
 
-def dc_windows():
-    return [Window("dark" if k == 0 else f"{10 * k}ua", 30e-6 + 3e-6 * k, 31e-6 + 3e-6 * k) for k in range(16)]
-
-
 BENCHES = {
     "channel": (channel_figures, dict(
         levels=[Window("settled", 32e-6, 34e-6), Window("modulated", 36e-6, 38e-6, modulated=True),
                 Window("before", 39e-6, 40e-6), Window("recovered", 52e-6, 54e-6), Window("dark", 56e-6, 57e-6)],
         overloads=[(40e-6, 44e-6)])),
-    "dc": (dc_figures, dict(levels=dc_windows())),
-    "offset": (offset_figures, dict(levels=[Window("dark", 30e-6, 31e-6), Window("lit", 33e-6, 34e-6)])),
     "idd": (idd_figures, dict(levels=[Window("dark", 30e-6, 34e-6), Window("lit", 36e-6, 37e-6)])),
     "startup": (startup_figures, dict(
         levels=[Window("dark", 30e-6, 32e-6), Window("lit", 35e-6, 36e-6), Window("dark again", 39e-6, 40e-6)],

@@ -8,7 +8,7 @@ uA: fc F MHz"). Prints, as markdown tables: the untrimmed and trimmed cutoff at 
 temperature on the extracted core; the trimmed cutoff's move with temperature from 27 C and with
 light from 75 uA; the half step of the code at the chosen code from the transistors' search and from
 the model's code sweep; the schematic core against the extracted; the untrimmed spread over the
-mismatch samples. Exits non-zero when a run, a figure or a line is missing, after printing what it
+mismatch samples, on the extractions and on the schematic netlists. Exits non-zero when a run, a figure or a line is missing, after printing what it
 could."""
 
 import re
@@ -179,10 +179,10 @@ def corners_part(runs, model):
 
 def samples_part(runs):
     errors = []
-    print("## Untrimmed spread over mismatch samples (tt, 27 C, schematic netlists)\n")
+    print("## Untrimmed spread over mismatch samples (tt, 27 C)\n")
     rows = []
-    for block, count in SAMPLES.items():
-        folder = runs / f"samples_{block}" / "spec" / "trim"
+    for kind, (block, count) in ((k, item) for k in KINDS for item in SAMPLES.items()):
+        folder = runs / f"samples_{kind}_{block}" / "spec" / "trim"
         logs = sorted(folder.glob("tt_sample_*/command.log"), key=lambda p: int(p.parent.name.rsplit("_", 1)[1]))
         values = []
         for log in logs:
@@ -198,11 +198,11 @@ def samples_part(runs):
         trimmed = [v["fc_mhz"] for v in values]
         codes = [int(v["code"]) for v in values]
         mean, sigma = statistics.mean(untrimmed), statistics.stdev(untrimmed)
-        rows.append([block, f"{len(values)}", f"{mean:.4f}", f"{sigma:.4f}", f"{300 * sigma / mean:.2f}",
+        rows.append([kind, block, f"{len(values)}", f"{mean:.4f}", f"{sigma:.4f}", f"{300 * sigma / mean:.2f}",
                      f"{min(untrimmed):.4f} to {max(untrimmed):.4f}", f"{min(codes)} to {max(codes)}",
                      f"{min(trimmed):.4f} to {max(trimmed):.4f}",
                      f"{sum(not 1.84 <= t <= 2.16 for t in trimmed)}"])
-    table(["Mismatch in", "Samples", "Untrimmed mean (MHz)", "Sigma (MHz)", "3 sigma (% of mean)",
+    table(["Netlists", "Mismatch in", "Samples", "Untrimmed mean (MHz)", "Sigma (MHz)", "3 sigma (% of mean)",
            "Untrimmed range (MHz)", "Codes", "Trimmed range (MHz)", "Outside 1.84 to 2.16"], rows)
     return errors
 

@@ -37,9 +37,9 @@ def spread(folder):
 
 
 def sample_values(folder, corner):
-    """vos_mv of each sample, as the offset bench's post printed it."""
+    """vos_mv of each sample, as the offset bench printed it."""
     found = []
-    for log in sorted((folder / "spec" / "offset").glob(f"{corner}_sample_*/post.log")):
+    for log in sorted((folder / "spec" / "offset").glob(f"{corner}_sample_*/command.log")):
         match = re.search(r"(?m)^vos_mv\s*=\s*(\S+)", log.read_text())
         if not match:
             raise SummaryError(f"{log}: no vos_mv")

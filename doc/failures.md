@@ -207,6 +207,25 @@ Each entry is a failure met while designing, its cause and the fix that went int
   time went into those (11 s each with the dummies, under 1 s without). The injections now sweep
   1 kHz alone.
 
+- The benches' settle transients (a 10 us supply ramp, then 20 us to settle, then 4 us a state)
+  took most of the sign-off's time: the offset bench alone ran 90 transients of 34 us. Newton from
+  a nodeset of the dark channel at code 7 (benches/seeds, one a corner, supply and temperature)
+  gives the offset bench's two states directly (the same figures as the transients to the printed
+  digit at tt and ff). It failed elsewhere: the extraction leaves the npn13G2's self-heating on
+  (the kit's selft=1; the schematic sets selft=0), and Newton from the seed met NaN on a thermal node
+  at tt, -40 C (the dc bench's photocurrent sweep, the trim bench's levels) and on every code sweep
+  (trim pins moved together from code 7: stuck at 0.57 of the way). A transient started from the
+  seed with uic failed at its first point, the devices' inner nodes starting at zero; a 100 ns code
+  step from code 7 to code 0 stopped with 'timestep too small' in the bias core's npn13G2. Fix: the
+  harness's settle starts from the seed's nets held by .ic while the initial operating point solves
+  the inner nodes, holds 1 us, then ramps into each state over 1 us and reads it 3 us later; Newton
+  from those nets then lands within a few nanovolts of them. The photocurrent sweep by Newton from
+  the seed also failed on 10 of the offset bench's 30 samples at ss, so the offset bench settles
+  from the seed and takes Newton from there as well (benches/dcstate.py). Newton from the settled
+  nets found no operating point for the dc bench at tt, 105 C, 3.3 V and 60 uA (the npn13G2's
+  cycling above 103 C, above); the dc bench reads its sixteen levels from the settled nets, each
+  still to 0.01 mV over its last half microsecond.
+
 ## filter_core layout
 
 - The pair's p and n shorted in the first LVS: both rows' base leads ran on metal1 down the same
