@@ -126,18 +126,23 @@ strap z $mcn $yn d [expr {$yn + 3.0}]
 gates vgn $yn [list $mnd $mcp $mcn]
 tie p vss [expr {$x0 + 9.5}] [expr {$yn - 0.9}] [expr {$x0 + 10.3}] [expr {$yn + 3.0}] [expr {$yn + 3.6}]
 
-# input pair, 8 + 8 npn13G2 in common centroid
-# rows abut so the substrate rings are shared
-set ya 67.76
-set yb2 61.5
-set pattern {{p n n p p n n p} {n p p n n p p n}}
-for {set i 0} {$i < 8} {incr i} {
-    set xq [expr {$x0 + 3.35 + 6.3 * $i}]
-    foreach row {0 1} yq [list $ya $yb2] s {1 -1} {
-        place npn13G2 $xq $yq [expr {$row ? 180 : 0}]
-        set side [lindex $pattern $row $i]
+# input pair, 24 + 24 npn13G2 in common centroid: 6 rows of 8, every row
+# and column 4 + 4 and 3 + 3, the pattern point-symmetric about the centre;
+# rows abut in pairs (bases facing) so the substrate rings are shared, and
+# the pairs abut collector to collector
+set pattern {{p n n p n p p n} {n p p n p n n p}}
+set xe [expr {$x0 + 3.35 + 6.3 * 7 + 0.75}]
+for {set r 0} {$r < 6} {incr r} {
+    # the lower row of a pair is turned over
+    set s [expr {$r % 2 ? 1 : -1}]
+    set yg [expr {61.5 + 13.42 * ($r / 2)}]
+    set yq [expr {$yg + 6.26 * ($r % 2)}]
+    for {set i 0} {$i < 8} {incr i} {
+        set xq [expr {$x0 + 3.35 + 6.3 * $i}]
+        place npn13G2 $xq $yq [expr {$s < 0 ? 180 : 0}]
+        set side [lindex $pattern [expr {$r % 2}] $i]
         # base leads of the two rows sit either side of the column
-        set yt [expr {$side eq "p" ? 65.13 : 64.13}]
+        set yt [expr {$yg + ($side eq "p" ? 3.63 : 2.63)}]
         set xl [expr {$xq - $s * 0.55}]
         vwire m1 $xl [expr {$yq - $s * 1.1}] $yt
         v1 $xl $yt
@@ -146,13 +151,15 @@ for {set i 0} {$i < 8} {incr i} {
         vwire m1 $xq [expr {$yq + $s * 1.1}] $yt
         v1 $xq $yt
     }
+    tap itail $xe $yq
+    tap cp $xe [expr {$yq + $s * 2.4}]
+    tap cn $xe [expr {$yq + $s * 3.2}]
+    if {$s < 0} {
+        tap p $xe [expr {$yg + 3.63}]
+        tap n $xe [expr {$yg + 2.63}]
+        tie p vss [expr {$x0 - 2.6}] [expr {$yg + 0.5}] [expr {$x0 - 1.8}] [expr {$yg + 2.5}] [expr {$yg + 1.5}]
+    }
 }
-set xe [expr {$x0 + 3.35 + 6.3 * 7 + 0.75}]
-foreach y {65.13 70.16 59.1} net {p cp cp} { tap $net $xe $y }
-foreach y {64.13 70.96 58.3} net {n cn cn} { tap $net $xe $y }
-tap itail $xe $ya
-tap itail $xe $yb2
-tie p vss [expr {$x0 - 2.6}] 62.0 [expr {$x0 - 1.8}] 64.0 63.0
 
 # R1 along the left edge, folded once: both ends at the bottom
 place rppd_05_65_b1 1.0 2.0
@@ -163,7 +170,7 @@ v1 1.93 1.72
 tap g1 1.93 1.72
 
 # bus lines, ports up to the top edge
-set vtop 73.0
+set vtop 99.84
 foreach net $nets {
     lassign $reach($net) lo hi
     if {$net in {vdd vss p n z w itail ibuf}} { set hi $vtop }

@@ -15,7 +15,7 @@ CELLS = ("tia", "filter_core", "bias", "dac")
 # kit subcircuits whose mismatch sections take mm_ok
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "npn13g2", "rppd",
                "rhigh", "rsil", "cap_cmim"}
-PAIR = {f"xq{side}{k}" for side in "pn" for k in range(1, 9)}
+PAIR = {f"xq{side}{k}" for side in "pn" for k in range(1, 25)}
 MIRROR = {"xm1", "xm2", "xm3", "xm4"}
 # the dVBE/R core: 4 unit npn13G2 against 32, and R_B (three series stripes)
 CORE = {f"xq1_{k}" for k in range(1, 5)} | {f"xq2_{k}" for k in range(1, 33)} | {"xrb1", "xrb2", "xrb3"}
@@ -49,14 +49,14 @@ VARIANTS = {
     "all": ("every device", lambda *key: True),
     "none": ("no device", lambda *key: False),
     "tia": ("the TIA's devices", in_tia),
-    "pair": ("VDBA1's 16 npn13G2 of the input pair", in_pair),
+    "pair": ("VDBA1's 48 npn13G2 of the input pair", in_pair),
     "mirror": ("VDBA1's pmos mirror M1, M2 and its cascodes M3, M4", in_mirror),
     "rest": ("every device outside the TIA, VDBA1's pair and VDBA1's mirror", in_rest),
     "bias": ("the bias cell's devices", in_bias),
     "dac": ("the DAC's devices", in_dac),
 }
 # devices each variant must hold switched on, as a check that the netlists are the ones expected
-EXPECTED = {"pair": 16, "mirror": 4}
+EXPECTED = {"pair": 48, "mirror": 4}
 
 
 class NetlistError(Exception):

@@ -173,8 +173,329 @@ C {lab_pin.sym} 860 130 0 0 {name=l61 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 820 160 0 0 {name=l62 sig_type=std_logic lab=n}
 C {lab_pin.sym} 860 190 0 0 {name=l63 sig_type=std_logic lab=itail}
 C {lab_pin.sym} 860 160 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {input pair: 8 unit npn13G2 a side, separate instances (kit draws 10 % area mismatch per instance)} 0 -90 0 0 0.25 0.25 {}
-T {0.63 uA each at I_T 10 uA; selft=0: self-heating ~0.1 K, thermal node stalls cold starts} 0 -65 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=QP9
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 980 -30 0 0 {name=l265 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 940 0 0 0 {name=l266 sig_type=std_logic lab=p}
+C {lab_pin.sym} 980 30 0 0 {name=l267 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 980 0 0 0 {name=l268 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 960 160 0 0 {name=QN9
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 980 130 0 0 {name=l269 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 940 160 0 0 {name=l270 sig_type=std_logic lab=n}
+C {lab_pin.sym} 980 190 0 0 {name=l271 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 980 160 0 0 {name=l272 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1080 0 0 0 {name=QP10
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1100 -30 0 0 {name=l273 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1060 0 0 0 {name=l274 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1100 30 0 0 {name=l275 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1100 0 0 0 {name=l276 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1080 160 0 0 {name=QN10
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1100 130 0 0 {name=l277 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1060 160 0 0 {name=l278 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1100 190 0 0 {name=l279 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1100 160 0 0 {name=l280 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QP11
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1220 -30 0 0 {name=l281 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1180 0 0 0 {name=l282 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1220 30 0 0 {name=l283 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1220 0 0 0 {name=l284 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 160 0 0 {name=QN11
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1220 130 0 0 {name=l285 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1180 160 0 0 {name=l286 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1220 190 0 0 {name=l287 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1220 160 0 0 {name=l288 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1320 0 0 0 {name=QP12
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1340 -30 0 0 {name=l289 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1300 0 0 0 {name=l290 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1340 30 0 0 {name=l291 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1340 0 0 0 {name=l292 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1320 160 0 0 {name=QN12
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1340 130 0 0 {name=l293 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1300 160 0 0 {name=l294 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1340 190 0 0 {name=l295 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1340 160 0 0 {name=l296 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1440 0 0 0 {name=QP13
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1460 -30 0 0 {name=l297 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1420 0 0 0 {name=l298 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1460 30 0 0 {name=l299 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1460 0 0 0 {name=l300 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1440 160 0 0 {name=QN13
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1460 130 0 0 {name=l301 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1420 160 0 0 {name=l302 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1460 190 0 0 {name=l303 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1460 160 0 0 {name=l304 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=QP14
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1580 -30 0 0 {name=l305 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1540 0 0 0 {name=l306 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1580 30 0 0 {name=l307 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1580 0 0 0 {name=l308 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1560 160 0 0 {name=QN14
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1580 130 0 0 {name=l309 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1540 160 0 0 {name=l310 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1580 190 0 0 {name=l311 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1580 160 0 0 {name=l312 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1680 0 0 0 {name=QP15
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1700 -30 0 0 {name=l313 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1660 0 0 0 {name=l314 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1700 30 0 0 {name=l315 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1700 0 0 0 {name=l316 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1680 160 0 0 {name=QN15
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1700 130 0 0 {name=l317 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1660 160 0 0 {name=l318 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1700 190 0 0 {name=l319 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1700 160 0 0 {name=l320 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QP16
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1820 -30 0 0 {name=l321 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1780 0 0 0 {name=l322 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1820 30 0 0 {name=l323 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1820 0 0 0 {name=l324 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 160 0 0 {name=QN16
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1820 130 0 0 {name=l325 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1780 160 0 0 {name=l326 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1820 190 0 0 {name=l327 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1820 160 0 0 {name=l328 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1920 0 0 0 {name=QP17
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1940 -30 0 0 {name=l329 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1900 0 0 0 {name=l330 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1940 30 0 0 {name=l331 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1940 0 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1920 160 0 0 {name=QN17
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 1940 130 0 0 {name=l333 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1900 160 0 0 {name=l334 sig_type=std_logic lab=n}
+C {lab_pin.sym} 1940 190 0 0 {name=l335 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 1940 160 0 0 {name=l336 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2040 0 0 0 {name=QP18
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2060 -30 0 0 {name=l337 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2020 0 0 0 {name=l338 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2060 30 0 0 {name=l339 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2060 0 0 0 {name=l340 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2040 160 0 0 {name=QN18
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2060 130 0 0 {name=l341 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2020 160 0 0 {name=l342 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2060 190 0 0 {name=l343 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2060 160 0 0 {name=l344 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2160 0 0 0 {name=QP19
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2180 -30 0 0 {name=l345 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2140 0 0 0 {name=l346 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2180 30 0 0 {name=l347 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2180 0 0 0 {name=l348 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2160 160 0 0 {name=QN19
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2180 130 0 0 {name=l349 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2140 160 0 0 {name=l350 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2180 190 0 0 {name=l351 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2180 160 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2280 0 0 0 {name=QP20
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2300 -30 0 0 {name=l353 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2260 0 0 0 {name=l354 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2300 30 0 0 {name=l355 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2300 0 0 0 {name=l356 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2280 160 0 0 {name=QN20
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2300 130 0 0 {name=l357 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2260 160 0 0 {name=l358 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2300 190 0 0 {name=l359 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2300 160 0 0 {name=l360 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=QP21
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2420 -30 0 0 {name=l361 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2380 0 0 0 {name=l362 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2420 30 0 0 {name=l363 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2420 0 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2400 160 0 0 {name=QN21
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2420 130 0 0 {name=l365 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2380 160 0 0 {name=l366 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2420 190 0 0 {name=l367 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2420 160 0 0 {name=l368 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2520 0 0 0 {name=QP22
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2540 -30 0 0 {name=l369 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2500 0 0 0 {name=l370 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2540 30 0 0 {name=l371 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2540 0 0 0 {name=l372 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2520 160 0 0 {name=QN22
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2540 130 0 0 {name=l373 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2500 160 0 0 {name=l374 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2540 190 0 0 {name=l375 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2540 160 0 0 {name=l376 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2640 0 0 0 {name=QP23
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2660 -30 0 0 {name=l377 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2620 0 0 0 {name=l378 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2660 30 0 0 {name=l379 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2660 0 0 0 {name=l380 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2640 160 0 0 {name=QN23
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2660 130 0 0 {name=l381 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2620 160 0 0 {name=l382 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2660 190 0 0 {name=l383 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2660 160 0 0 {name=l384 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2760 0 0 0 {name=QP24
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2780 -30 0 0 {name=l385 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 2740 0 0 0 {name=l386 sig_type=std_logic lab=p}
+C {lab_pin.sym} 2780 30 0 0 {name=l387 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2780 0 0 0 {name=l388 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2760 160 0 0 {name=QN24
+model=npn13G2
+spiceprefix=X
+Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {lab_pin.sym} 2780 130 0 0 {name=l389 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 2740 160 0 0 {name=l390 sig_type=std_logic lab=n}
+C {lab_pin.sym} 2780 190 0 0 {name=l391 sig_type=std_logic lab=itail}
+C {lab_pin.sym} 2780 160 0 0 {name=l392 sig_type=std_logic lab=vss}
+T {input pair: 24 unit npn13G2 a side, separate instances: the kit draws a 10 % area sigma per instance,} 0 -115 0 0 0.25 0.25 {}
+T {so the offset falls as 1/sqrt(N): 1.27 mV (tt), 1.70 mV (ff) at 8 a side; 24 a side ~0.73 mV (tt), 0.98 mV (ff), 1 sigma} 0 -90 0 0 0.25 0.25 {}
+T {0.21 uA each at I_T 10 uA; selft=0: self-heating under 0.1 K, thermal node stalls cold starts} 0 -65 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MCP
 l=0.45u
 w=4u
