@@ -114,6 +114,31 @@ Each entry is a failure met while designing, its cause and the fix that went int
   (make vdba1_mismatch, recorded in doc/studies.md).
 - The VDBA1-alone offset deck's cold operating point failed for 1 to 2 of 30 mismatch draws.
   Fix: nodesets near the typical state.
+- The input pair widened from 8 + 8 to 24 + 24 unit npn13G2 (the kit's 10 % area sigma is per
+  instance, so only more instances cut the offset; the three VDBAs share the cell) tripled its
+  junction capacitance. VDBA1's n-side bases couple the pair's common emitter, which follows vin, to
+  out: the channel's 20 MHz attenuation fell from 61.86 / 61.64 / 61.88 dB to 53.49 / 53.56 /
+  53.15 dB (tt / ss / ff, each worst at -40 C; limit 52 dB), attenuation_isolbox from 62.92 to
+  54.65 dB at tt. The core alone (vin to out, the core cutoff deck taken to 100 MHz, tt) fell from
+  48.2 to 40.4 dB at 20 MHz on the schematic and from 49.6 to 40.7 dB on the extraction: the
+  junctions carry it, not the drawing. Not fixed: the row holds, 1.1 dB inside at ff.
+- The same pair triples the capacitance on cp and cn ahead of the cascodes: the stages' excess poles
+  moved from 50.0 / 75.5 / 229 MHz to 35.2 / 45.8 / 74.0 MHz (model bench, tt), and the response
+  peaks more. Gain error at 1 MHz 0.24 / 0.15 / 0.29 dB (was 0.11 / -0.08 / 0.17, limit 0.5); the
+  core's cutoff on the extraction 2.092 / 2.373 / 1.810 MHz (was 2.027 / 2.419 / 1.756); trimmed
+  cutoff 1.965 to 2.074 MHz over the corners at codes 7 / 13 / 3; the model 0.93 % under the
+  transistors at tt (was 0.22 %). No predistortion change: refitted to the new excess poles
+  (tolvane.filter.predistort, gm 189 uS) C1 moves +2.4 % (0.7 pF, under one 0.94 pF unit), C2
+  +0.9 %, C3 -0.2 %, so the array stays 32:16:8 and the trim takes the cutoff.
+- With the wider pair the core cutoff deck reaches its ss operating point only by ngspice's
+  transient fallback, on the schematic and on the extraction (gmin stepping had converged with
+  8 + 8); out sits 0.23 mV from vin on the extraction. Tail and collector nodesets moved by the
+  pair's 20 mV lower VBE, or dropped, did not bring Newton back. Left so: signoff notes it, and the
+  deck runs its .ac only with out within 20 mV of vin.
+- The three entries above: trim (tt, ss, ff), isolbox (tt) and model (tt) benches on the drawn core
+  and signoff run signoff/filter_core.toml, on commit 043ba70; the core alone at 20 MHz from copies
+  of its deck on d243e9e and 043ba70; before, the datasheet's run of a4b182a and the model records'
+  of 53875d0 (excess poles).
 
 ## dac
 
