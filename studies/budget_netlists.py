@@ -20,7 +20,7 @@ CELLS = ("tia", "filter_core", "bias", "dac")
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "npn13g2", "rppd",
                "rhigh", "rsil", "cap_cmim"}
 # unit npn13G2 a side of each VDBA's input pair
-PAIR_UNITS = 8
+PAIR_UNITS = 24
 PAIR = {f"xq{side}{k}" for side in "pn" for k in range(1, PAIR_UNITS + 1)}
 MIRROR = {"xm1", "xm2", "xm3", "xm4"}
 # the extraction's VDBA1: the pair's shared emitter node, and the mirror's and cascodes' gate nodes
