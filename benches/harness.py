@@ -67,7 +67,10 @@ FIRST_END_US = 30.0
 SEED_HOLD_US = 1.0
 SEGMENT_US = 4.0
 # the steps from a seed take a microsecond: at 100 ns a step from code 7 to code 0 stopped ngspice
-# (timestep too small; an npn13G2's self-heating node took NaN) at tt, 27 C
+# (timestep too small; an npn13G2's self-heating node took NaN) at tt, 27 C. At 1 us the step from
+# code 7 to code 0 stopped so at ss, -40 C (the bias core's npn13G2), and at 2 us it went through or
+# not with the transient's stop time: where ngspice stops a settle from the seed, the bench settles
+# from the supply ramp instead (settle_transient), as the seeds themselves were
 SEED_EDGE_US = 1.0
 EDGE_US = 0.1
 GRID_US = 0.5
@@ -226,33 +229,45 @@ def settle(env, tag, states, temp=None, dut=DUT, above=None, extra=""):
     nearest seed (its nets held by .ic while the initial operating point solves the devices' inner
     nodes; with uic those started at zero and an npn13G2 took NaN at tt, -40 C), holds the seed's
     code in the dark for SEED_HOLD_US and then steps to each state in turn, SEGMENT_US each; a state
-    is read at its segment's end. The figures then come from Newton's operating point from those
-    nets (solve), which must lie within 2 mV of them."""
+    is read at its segment's end. Where ngspice stops that transient, the states settle from the
+    supply ramp instead (settle_transient; a note on stderr says so). The figures then come from Newton's
+    operating point from those nets (solve), which must lie within 2 mV of them."""
     seed = nearest_seed(env, env.temp if temp is None else temp)
     initial = [".ic " + line[len(".nodeset "):] for line in seed.read_text().splitlines()
                if line.startswith(".nodeset")]
+    try:
+        output, ends = settle_run(env, tag, states, seed, initial, temp, dut, above, extra)
+    except BenchError as err:
+        print(f"{tag}: {err}; settled from the supply ramp instead ({tag}_ramp)", file=sys.stderr)
+        settle_transient(env, f"{tag}_ramp", states, temp=temp, dut=dut, above=above, extra=extra)
+    else:
+        if FALLBACKS.search(output):
+            raise BenchError(f"{tag}: ngspice left Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
+        read_segments(env, tag, states, ends)
+        for state in states:
+            state.seeded = True
+    return states
+
+
+def settle_run(env, tag, states, seed, initial, temp, dut, above, extra):
+    """One settle transient from the seed; ngspice's output and the segments' ends."""
     ends = [SEED_HOLD_US + SEGMENT_US * (i + 1) for i in range(len(states))]
     bits = [trim_levels(s.code, "{vdd}") for s in states]
     seed_bits = trim_levels(SEED_CODE, "{vdd}")
     trim = [steps(seed_bits[bit], [b[bit] for b in bits], ends) for bit in range(4)]
     light = steps("0", [f"{s.light_ua:g}u" for s in states], ends)
     circuit = fixture("dc {vdd}", "dc 1.2", light, trim, dut) + extra
-    stop = ends[-1]
-    control = [NEWTON, f"tran {GRID_US:g}u {stop:g}u 0 {MAX_STEP_NS:g}n", "linearize", f"write {tag}.raw"]
+    control = [NEWTON, f"tran {GRID_US:g}u {ends[-1]:g}u 0 {MAX_STEP_NS:g}n", "linearize", f"write {tag}.raw"]
     title = f"tolvane settle from seed {seed.name}: " + "; ".join(map(repr, states))
     output = env.run(tag, env.deck(title, "\n".join([circuit, *initial]), control, temp=temp, above=above))
-    if FALLBACKS.search(output):
-        raise BenchError(f"{tag}: ngspice left Newton ({FALLBACKS.search(output).group(0)}); see {tag}.log")
-    read_segments(env, tag, states, ends)
-    for state in states:
-        state.seeded = True
-    return states
+    return output, ends
 
 
 def steps(start, values, ends):
     """pwl text: start until the first segment begins, then a ramp of SEED_EDGE_US into each value."""
     points = [(0.0, start)]
-    for begin, before, after in zip([ends[0] - SEGMENT_US] + ends[:-1], [start] + values[:-1], values):
+    begins = [SEED_HOLD_US] + ends[:-1]
+    for begin, before, after in zip(begins, [start] + values[:-1], values):
         points += [(begin, before), (begin + SEED_EDGE_US, after)]
     return "pwl(" + " ".join(f"{t:g}u {v}" for t, v in points) + ")"
 
@@ -402,7 +417,7 @@ def report(name, states):
     solved = [s for s in states if s.solved]
     for state in solved:
         how = "gmin or source stepping, then Newton" if state.stepped else "Newton"
-        start = "the nets settled from its seed" if state.seeded else "the settled transient"
+        start = "the nets settled from its seed" if state.seeded else "the nets settled from the supply ramp"
         print(f"{name}: {state!r}: operating point by {how}, within {state.op_err_mv:.3g} mV of {start}",
               file=sys.stderr)
         good &= state.op_err_mv <= OP_WINDOW_MV

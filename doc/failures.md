@@ -250,6 +250,13 @@ Each entry is a failure met while designing, its cause and the fix that went int
   nets found no operating point for the dc bench at tt, 105 C, 3.3 V and 60 uA (the npn13G2's
   cycling above 103 C, above); the dc bench reads its sixteen levels from the settled nets, each
   still to 0.01 mV over its last half microsecond.
+- With the 24 + 24 pair and its new seeds, the model bench's settle from the seed stopped at ss,
+  -40 C in the step from code 7 to code 0 ('timestep too small', NaN on the bias core's npn13G2
+  self-heating node; clean-clone run of b713140). Edges of 2 us went through with the transient
+  ending at 9 us and stopped with it ending at 11 us, so a slower edge is no fix. Fix: where ngspice
+  stops a settle from the seed, the harness settles the same states from the supply ramp, as the
+  seeds are made, and says so on stderr; the model bench at ss then gave its figures (op within
+  0.13 mV of the settled nets).
 
 ## filter_core layout
 
