@@ -221,8 +221,8 @@ seeds: netlists layout | build/studies
 
 # the cutoff budget (doc/budget.md): the trim bench at tt, ss and ff on the extracted core and on
 # the schematic core (--schematic), two runs at a time; at tt, 30 samples with the bias cell's
-# mismatch alone and 20 with every device's, on the schematic netlists, two samples at a time (the
-# trim bench runs two ngspice at once, so at most four run); then the table
+# mismatch alone and 20 with every device's, on the schematic netlists and on the extractions, four
+# samples at a time (the trim bench runs two ngspice at once, so at most eight run); then the table
 BUDGET_CUTOFF_SAMPLES := bias:30 all:20
 
 budget_cutoff: budget_cutoff_corners budget_cutoff_samples
@@ -249,7 +249,7 @@ budget_cutoff_samples: $(BUDGET_NETLISTS) | build/studies
 	  { git rev-parse HEAD; git status --porcelain --untracked-files=no | awk '{print $$2}'; } >$$runs/tree_samples.txt; \
 	  for source in $(BUDGET_SOURCES); do for entry in $(BUDGET_CUTOFF_SAMPLES); do \
 	    signoff sim studies/budget_cutoff.toml trim -D source=$$source -D block=$${entry%:*} --corner tt \
-	      --samples $${entry#*:} -j 2 --out $$runs/samples_$${source}_$${entry%:*} || status=1; \
+	      --samples $${entry#*:} -j 4 --out $$runs/samples_$${source}_$${entry%:*} || status=1; \
 	  done; done; \
 	  exit $$status; } 2>&1 | tee build/studies/$@.log
 
