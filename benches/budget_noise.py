@@ -9,7 +9,7 @@ import numpy
 
 from tolvane import measure
 
-from .harness import BenchError, Environment, State, main_guard, read, report, settle, solve
+from .harness import BenchError, Environment, State, main_guard, read, report, settle, solve, subcircuits
 from .noise import BOLTZMANN, CODE, HIGH_HZ, LIGHT_UA, LOW_HZ, RPPD_TEST, RPPD_WINDOW, SWEEP_HZ, printed_value
 
 # block of a device by the instance path of its device, first match wins
@@ -31,26 +31,21 @@ ADD_UP = 1e-3
 
 
 def flat_core(netlist):
-    """{device: vdba block} of an extracted (flat) filter_core in the run's netlist; empty when the
-    core holds vdba instances (the schematic)."""
-    found, inside, vdbas = {}, False, False
-    for line in re.sub(r"\n\+", " ", netlist).splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "filter_core"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("x"):
-            *nodes, model = [w for w in words[1:] if "=" not in w]
-            vdbas |= model in ("vdba", "vdba1")
-            for k in (1, 2, 3):
-                own = {f"z{k}", f"ib_buf{k}", f"it{k}"}
-                if any(n.startswith(f"x{k}_") for n in nodes) or own & set(nodes):
-                    found[words[0]] = f"vdba{k}"
-                    break
-    return {} if vdbas else found
+    """{device: vdba block} of an extracted (flat) filter_core in the run's netlist, its .include
+    lines followed; empty when the core holds vdba instances (the schematic)."""
+    core = subcircuits(netlist).get("filter_core")
+    if core is None:
+        raise BenchError("the run's netlist holds no filter_core")
+    found = {}
+    for name, model, nodes in core[1]:
+        if model in ("vdba", "vdba1"):
+            return {}
+        for k in (1, 2, 3):
+            own = {f"z{k}", f"ib_buf{k}", f"it{k}"}
+            if any(n.startswith(f"x{k}_") for n in nodes) or own & set(nodes):
+                found[name] = f"vdba{k}"
+                break
+    return found
 
 
 def block_of(vector, flat):
