@@ -1,5 +1,6 @@
 tolvane budget_systematic: the dark output offset split at its nodes, untrimmed, settled
-* the offset bench's stimulus to its dark window (30 to 31 us); out - vref = (oa - vref) - (oa - vin)
+* the dark channel at code 7 settled from a 10 us supply ramp, nodes averaged over 30 to 31 us;
+* out - vref = (oa - vref) - (oa - vin)
 * + (out - vin): the TIA's op-amp, the drop of VDBA1's base current across Ro, and VDBA1
 .include spice/channel.spice
 

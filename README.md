@@ -69,10 +69,10 @@ cutoff_isolbox and attenuation_isolbox).
 | Block | Drawn by | Size | Area |
 |---|---|---|---|
 | tia | `layout/tia.tcl` | 145.4 x 134.4 um | 19,542 um2 |
-| filter_core | `layout/filter_core.tcl` | 297.0 x 340.7 um | 101,173 um2 |
+| filter_core | `layout/filter_core.tcl` | 297.0 x 367.5 um | 109,145 um2 |
 | bias | `layout/bias.tcl` | 49.7 x 70.1 um | 3,478 um2 |
 | dac | `layout/dac.tcl` | 188.3 x 43.7 um | 8,225 um2 |
-| all four | | | 132,418 um2 |
+| all four | | | 140,390 um2 |
 
 The areas are signoff's figures (`BLOCK.area_um2`) from the same run; the blocks are not yet
 placed together, so the channel's own outline is not drawn.

@@ -1,116 +1,156 @@
 # Error budget: offset, noise and cutoff
 
-The channel's output offset and output noise, split by block. `make budget` runs both parts
-(`studies/budget.toml`; netlists written by `studies/budget_netlists.py`; the offset table printed
-by `studies/budget_summary.py`) and keeps its logs in `build/studies/budget_offset.log` and
-`build/studies/budget_split.log`. The cutoff budget has its own runs, in the section Cutoff at the end.
+The channel's output offset and output noise, split by block, and the cutoff error by source.
+`make budget` runs the offset and noise parts (`studies/budget.toml`; netlists written by
+`studies/budget_netlists.py`; the offset table printed by `studies/budget_summary.py`) on two
+sources each, and keeps its logs in `build/studies/budget_offset.log` and
+`build/studies/budget_split.log`; each run folder's `tree_*.txt` holds the commit it ran on and the
+tracked files then modified. The cutoff budget has its own runs, in the section Cutoff at the end.
 
-The offset and noise figures below come from one run of `make budget` on commit 0794976 (the study's files; the
-circuits are those of commit 37a0b7a, unchanged since), on the schematic netlists of every block.
-For `filter_core` that is the drawn core's schematic (`build/netlist/filter_core.spice`: the core's
-SPICE level with the vdba netlist that LVS compares, which leaves out the isolbox, and the capacitor
-array), not its extraction; the sign-off configuration simulates the extraction.
+The two sources:
+
+- schematic: every block's schematic netlist (`build/netlist/`); for `filter_core` that is the
+  drawn core's schematic (the core's SPICE level with the vdba netlist that LVS compares, which
+  leaves out the isolbox, and the capacitor array).
+- extracted: the four blocks' Magic extractions (`build/extracted/`, written by `make layout`), the
+  netlists on which the sign-off runs every channel row.
+
+The offset runs are of commit 62b41b6 (`make budget_offset`; the schematic runs with a clean tree,
+the extracted ones with edits to three docs uncommitted); the noise and systematic runs of commit
+22b0fe5 (`make budget_split`, the same three docs edited). Both hold VDBA1's input pair at 24 + 24
+unit npn13G2 and every block as drawn.
 
 ## Output offset
 
-The offset bench (out - vref, dark photodiode, code 7, settled after the supply ramp, mean over 30
-to 31 us) runs over 30 fixed-seed mismatch samples (seeds 1 to 30, the kit's mismatch sections), as
-the sign-off runs the offset row. In each variant every kit device outside the named block has the
-kit's per-instance mismatch switch off (`mm_ok=0`; sg13_hv MOS, npn13G2, rppd and cap_cmim all take
-it). VDBA1 gets its own copy of the vdba subcircuit, so its devices are chosen apart from those of
-VDBA2 and VDBA3.
+The offset bench (`benches/dcstate.py offset`: out - vref, dark photodiode, code 7, the operating
+point by Newton from the nets settled from the seed) runs over 30 fixed-seed mismatch samples
+(seeds 1 to 30, the kit's mismatch sections), as the sign-off runs the offset row. In each variant
+every kit device outside the named block has the kit's per-instance mismatch switch off
+(`mm_ok=0`; sg13_hv MOS, npn13G2, rppd and cap_cmim all take it). On the schematic VDBA1 gets its
+own copy of the vdba subcircuit, so its devices are chosen apart from those of VDBA2 and VDBA3; on
+the flat extraction VDBA1's pair is the npn13G2 whose emitters meet at it1 and its mirror the
+sg13_hv_pmos whose gates are x1_g1 or x1_vcp.
 
-| Block | Devices with mismatch |
-|---|---|
-| TIA | all 19 devices of `tia`: the op-amp, Rf, Ro, Rz, Cf, Co, Cc, Cm |
-| VDBA1 pair | VDBA1's 16 npn13G2 |
-| VDBA1 mirror | VDBA1's pmos mirror M1, M2 and its cascodes M3, M4 |
-| rest | every other device: VDBA1's collector cascodes, follower and its bias, R1; VDBA2, VDBA3, the capacitor array, the clamps, bias and DAC |
-| all | every device |
-| none | no device |
+| Block | Devices with mismatch, schematic | Extracted |
+|---|---|---|
+| TIA | all devices of `tia`: the op-amp, Rf, Ro, Rz, Cf, Co, Cc, Cm | the same as drawn, each finger and stripe an instance |
+| VDBA1 pair | VDBA1's 48 npn13G2 | the same 48 |
+| VDBA1 mirror | VDBA1's pmos mirror M1, M2 and its cascodes M3, M4 | their 12 drawn instances (M1 and M2 four fingers each, M3 and M4 two) |
+| rest | every other device: VDBA1's collector cascodes, follower and its bias, R1; VDBA2, VDBA3, the capacitor array, the clamps, bias and DAC | the same |
+| all | every device | every device |
+| none | no device | no device |
 
 Mean and 3 sigma are the sign-off tool's figures for the study's row (mean - 3 sigma, mean + 3
 sigma); sigma is a sixth of their span. Every mean holds the systematic offset (below).
 
-| Block | tt mean | tt sigma | tt 3 sigma | ff mean | ff sigma | ff 3 sigma |
-|---|---|---|---|---|---|---|
-| TIA | +0.380 mV | 1.061 mV | 3.182 mV | +0.529 mV | 1.060 mV | 3.181 mV |
-| VDBA1 pair | -0.029 mV | 1.333 mV | 3.999 mV | +0.017 mV | 1.701 mV | 5.104 mV |
-| VDBA1 mirror | +0.251 mV | 0.450 mV | 1.350 mV | +0.410 mV | 0.458 mV | 1.373 mV |
-| rest | +0.312 mV | 0.002 mV | 0.006 mV | +0.453 mV | 0.003 mV | 0.009 mV |
-| root-sum-square of the four | | 1.762 mV | 5.29 mV | | 2.056 mV | 6.17 mV |
-| all | -0.044 mV | 1.929 mV | 5.788 mV | +0.005 mV | 2.177 mV | 6.530 mV |
+| Source | Block | tt mean | tt sigma | tt 3 sigma | ff mean | ff sigma | ff 3 sigma |
+|---|---|---|---|---|---|---|---|
+| extracted | TIA | -0.081 mV | 0.871 mV | 2.613 mV | -0.047 mV | 0.876 mV | 2.628 mV |
+| extracted | VDBA1 pair | +0.122 mV | 0.582 mV | 1.746 mV | +0.196 mV | 0.743 mV | 2.229 mV |
+| extracted | VDBA1 mirror | -0.121 mV | 0.657 mV | 1.972 mV | -0.101 mV | 0.654 mV | 1.962 mV |
+| extracted | rest | -0.059 mV | 0.003 mV | 0.008 mV | -0.036 mV | 0.003 mV | 0.009 mV |
+| extracted | root-sum-square of the four | | 1.237 mV | 3.71 mV | | 1.322 mV | 3.97 mV |
+| extracted | all | +0.077 mV | 1.125 mV | 3.376 mV | +0.195 mV | 1.198 mV | 3.595 mV |
+| schematic | TIA | +0.227 mV | 1.303 mV | 3.909 mV | +0.240 mV | 1.275 mV | 3.824 mV |
+| schematic | VDBA1 pair | +0.124 mV | 0.704 mV | 2.111 mV | +0.198 mV | 0.898 mV | 2.694 mV |
+| schematic | VDBA1 mirror | -0.121 mV | 0.450 mV | 1.350 mV | -0.079 mV | 0.458 mV | 1.374 mV |
+| schematic | rest | -0.059 mV | 0.003 mV | 0.008 mV | -0.036 mV | 0.003 mV | 0.009 mV |
+| schematic | root-sum-square of the four | | 1.548 mV | 4.64 mV | | 1.625 mV | 4.88 mV |
+| schematic | all | +0.199 mV | 1.438 mV | 4.315 mV | +0.229 mV | 1.552 mV | 4.655 mV |
 
-With every device: -5.83 to +5.74 mV at tt and -6.52 to +6.53 mV at ff (limit +/-8 mV). The
-sign-off's offset rows on the extracted core gave -4.47 to +5.14 mV at tt and -5.05 to +6.06 mV at
-ff (the README's results, commit fbdee39; shown for comparison only). The extraction names and
-orders its devices otherwise, so its samples draw other numbers; a 30-sample sigma has a relative
-standard error of about 13 %, and this study does not separate that from a difference between the
-netlists. The blocks' variances add to 83 % (tt) and 89 % (ff) of the variance with every device,
-inside that error; no interaction between blocks was looked for.
+With every device, on the extractions: -3.30 to +3.45 mV at tt and -3.40 to +3.79 mV at ff; these
+are the sign-off's offset and offset_corners rows at those corners, sample by sample the same. The
+100-sample record at ff (`studies.md`, section Offset record at ff) gives -4.43 to +4.54 mV; a
+30-sample sigma has a relative standard error of about 13 %, and the 30 samples' sigma is 0.80 of
+the 100 samples'. On the schematic: -4.12 to +4.51 mV at tt and -4.43 to +4.88 mV at ff (limit +/-8
+mV in every case). The blocks' variances add to 121 % (tt) and 122 % (ff) of the variance with every
+device on the extractions and 116 % and 110 % on the schematics, inside the 30-sample error (a ratio
+of two such variances spans about 0.5 to 2 at 95 %); no interaction between blocks was looked for.
 
-The variant with no mismatch gives 0.3120 mV in each of 4 samples (sigma 0), so the switch acts on
-every device. The rest's sigma (2 to 3 uV) shows that the other devices reach the dark offset only
-through second-order terms.
+The TIA now leads on both sources. VDBA1's pair, 8 + 8 npn13G2 before, gave 1.33 mV (tt) and 1.70
+mV (ff, 1 sigma) on the schematic (commit 0794976) and 2.10 mV at ff on the extraction (a run of
+the same study on the drawn 8 + 8 core, not kept as a record); with 24 + 24 it gives 0.70 and 0.90
+mV on the schematic and 0.58 and 0.74 mV on the extraction. The kit draws each npn13G2 instance's
+10 % area sigma apart, so three times the instances should give 1 / sqrt(3) of the sigma, 0.77 and
+0.98 mV on the schematic: the runs lie within their sampling error of that.
+
+The two sources draw other numbers: the extraction names and orders its devices otherwise and
+writes each drawn finger as an instance of its own, where the schematic holds a multi-finger device
+as one instance (the TIA's M1 and M2 as w=50u ng=4). The TIA's sigma is 1.30 mV on the schematic
+against 0.87 mV on the extraction, and VDBA1's mirror's 0.45 against 0.66 mV: each ratio is about
+1.5, beyond a 30-sample sigma's error, in opposite directions. How the kit's mismatch sections
+treat one instance of several fingers against several instances of one was not looked into.
+
+The variant with no mismatch gives -0.0595 mV (schematic) and -0.0594 mV (extracted) in each of 4
+samples (sigma 0), so the switch acts on every device. The rest's sigma (3 uV) shows that the other
+devices reach the dark offset only through second-order terms.
 
 Against the first-cut budgets of the architecture ("Tolvane: architecture and budgets", section
-Budgets): the TIA's 3 sigma is 3.18 mV against 3.0 mV, missed; VDBA1's pair and mirror together
-(root-sum-square) give a 3 sigma of 4.22 mV at tt and 5.28 mV at ff against 3.9 and 4.9 mV, missed
-(the VDBA1 study in `studies.md` misses them too); the channel's 6.4 / 7.2 mV is met.
+Budgets): the TIA's 3 sigma of 3.0 mV is met on the extraction (2.61 and 2.63 mV) and missed on
+the schematic (3.91 and 3.82 mV); VDBA1's pair and mirror together (root-sum-square) give a 3 sigma
+of 2.64 mV (tt) and 2.97 mV (ff) on the extraction and 2.50 and 3.02 mV on the schematic, inside 3.9
+and 4.9 mV; the channel's 6.4 / 7.2 mV is met on both.
 
 ### Systematic offset
 
-With no mismatch at all (nominal model sections; bench `budget_systematic`, the offset bench's
-stimulus to the end of its dark window, its nodes averaged over 30 to 31 us):
+With no mismatch at all (nominal model sections; bench `budget_systematic`: the dark channel at
+code 7 settled from a 10 us supply ramp, its nodes averaged over 30 to 31 us):
 
-| Term | Net difference | tt |
-|---|---|---|
-| TIA op-amp | oa - vref | +0.374 mV |
-| VDBA1's base current across Ro | -(oa - vin) | -0.074 mV |
-| VDBA1 | out - vin | +0.013 mV |
-| out - vref | | +0.312 mV |
+| Term | Net difference | tt, extracted | tt, schematic |
+|---|---|---|---|
+| TIA op-amp | oa - vref | +0.007 mV | +0.007 mV |
+| VDBA1's base current across Ro | -(oa - vin) | -0.079 mV | -0.079 mV |
+| VDBA1 | out - vin | +0.013 mV | +0.013 mV |
+| out - vref | | -0.060 mV | -0.060 mV |
 
-The drop across Ro (38 squares of rppd, about 10 kOhm) puts VDBA1's p-side base current near 7.5 nA.
-The variant with every switch off gives 0.3120 mV against 0.3122 mV here: with `mm_ok=0` the kit's
-rppd mismatch section does not return the nominal resistor (its mismatch parameters are `gauss(1, 1,
-...)` numbers of standard deviations, which are 1, not 0, when switched off; a 1 x 21.15 um rppd
-read 0.16 % high at tt in a scratch deck that is not part of the project).
+The drop across Ro (about 10 kOhm) puts VDBA1's p-side base current near 8 nA. The variant with
+every switch off gives the same -0.060 mV by Newton (above). With `mm_ok=0` the kit's rppd mismatch
+section does not return the nominal resistor (its mismatch parameters are `gauss(1, 1, ...)`
+numbers of standard deviations, which are 1, not 0, when switched off; a 1 x 21.15 um rppd read
+0.16 % high at tt in a scratch deck that is not part of the project), so the rest's mean is this
+shift, not zero.
 
 ## Output noise
 
 The noise bench's `.noise` of the whole channel (75 uA, code 7, tt, from the photodiode source to
-out, operating point by Newton from a settle transient, 20 points a decade from 100 Hz) with
-`pts_per_summary` 1 (bench `budget_noise`). ngspice 45 then writes, in the noise1 plot, a density
-`onoise_DEVICE` for each device (its total) and `onoise_DEVICE_GENERATOR` for each of the device's
-generators; the bench takes the 401 device totals, groups them by instance path and integrates each
-from 100 Hz to 2 MHz as the noise bench does (trapezoids in V^2/Hz). At every frequency the
-root-sum-square of the device densities equals the total within 3e-15 (the bench withholds its
-figures beyond 1e-3). rppd's thermal noise checks at 1.0000 of 4kTR.
+out, operating point by Newton from the nets settled from the seed, 20 points a decade from 100 Hz)
+with `pts_per_summary` 1 (bench `budget_noise`). ngspice 45 then writes, in the noise1 plot, a
+density `onoise_DEVICE` for each device (its total) and `onoise_DEVICE_GENERATOR` for each of the
+device's generators; the bench takes the device totals (705 on the schematic, 1117 on the
+extraction), groups them by instance path (on the flat extracted core: a device goes to VDBA k when
+one of its nets is VDBA k's, x<k>_*, z<k>, ib_buf<k> or it<k>) and integrates each from 100 Hz to 2
+MHz as the noise bench does (trapezoids in V^2/Hz). At every frequency the root-sum-square of the
+device densities equals the total within 1.2e-14 (the bench withholds its figures beyond 1e-3).
+rppd's thermal noise checks at 1.0000 of 4kTR.
 
-| Block | Devices | rms | Share of the noise power |
-|---|---|---|---|
-| TIA | op-amp, Rf, Ro, Rz, capacitors | 36.00 uV | 36.4 % |
-| VDBA1 | whole instance, follower and its bias mirror included | 29.77 uV | 24.9 % |
-| VDBA2 | same | 26.14 uV | 19.2 % |
-| VDBA3 | same | 14.97 uV | 6.3 % |
-| bias and DAC | bias core, its mirrors, DAC and tail mirrors | 21.63 uV | 13.1 % |
-| rest | the bench's 100 Ohm vref source (1.73 uV), supply, clamps, capacitor array's series resistance, photodiode | 1.73 uV | 0.1 % |
-| total | root-sum-square of the above | 59.67 uV | 100 % |
+| Block | Devices | Extracted rms | Share | Schematic rms | Share |
+|---|---|---|---|---|---|
+| TIA | op-amp, Rf, Ro, Rz, capacitors | 43.54 uV | 40.8 % | 42.77 uV | 42.7 % |
+| VDBA1 | whole instance, follower and its bias mirror included | 31.26 uV | 21.0 % | 30.19 uV | 21.3 % |
+| VDBA2 | same | 28.52 uV | 17.5 % | 26.67 uV | 16.6 % |
+| VDBA3 | same | 16.81 uV | 6.1 % | 15.31 uV | 5.5 % |
+| bias and DAC | bias core, its mirrors, DAC and tail mirrors | 26.04 uV | 14.6 % | 24.40 uV | 13.9 % |
+| rest | the bench's 100 Ohm vref source, supply, clamps, the extracted core's devices on no VDBA's net, photodiode | 1.77 uV | 0.1 % | 1.74 uV | 0.1 % |
+| total | root-sum-square of the above | 68.19 uV | 100 % | 65.46 uV | 100 % |
 
-The sign-off's noise row, on the extracted core, gave 61.2 uV (the README's results, commit
-fbdee39); the extraction's wiring and junctions are not in this split.
+The extracted total is the sign-off's noise row (68.187 uV, limit 150 uV). Before the TIA's pair
+was degenerated and cascoded and VDBA1's pair widened (commit 0794976, schematic) the total was
+59.7 uV with the TIA at 36.0 uV and VDBA1 at 29.8 uV; the TIA's rise was not split by device
+against that run.
 
-The largest single devices: VDBA1's follower bias diode MB0 (21.2 uV; through the 1:8 mirror to MB1
-it sets the current of the follower that drives w1, VDBA2's input), Ro (17.1 uV), the TIA's input
-pair M1 and M2 (17.1 uV each), VDBA2's MB0 (16.1 uV), the TIA's loads M4 and M3 (12.6 and 12.5 uV),
-the bias cell's follower source for VDBA1 MPbuf1_1 (11.9 uV), R_B (10.5 uV) and Rf (7.7 uV).
+The largest single devices (schematic names; the extraction splits them into fingers): VDBA1's
+follower bias diode MB0 (21.5 uV; two fingers of 16.0 uV each on the extraction; through the 1:8
+mirror to MB1 it sets the current of the follower that drives w1, VDBA2's input), VDBA2's MB0 (16.4
+uV), the TIA's loads M4 and M3 (15.6 uV each), the TIA's input pair M1 and M2 (14.4 uV each), the
+bias cell's follower source for VDBA1 MPbuf1_1 (12.1 uV), the TIA's MBC (10.2 uV) and MPC2 (9.5 uV),
+and each of Ro's four stripes (8.6 uV, 17.3 uV together).
 
 ![output noise density](noise_density.png)
 
-`doc/noise_density.png` (made by `make noise_density` with `studies/noise_plot.py` from the same
-run) is the total output density from 100 Hz to 3.98 MHz, the last point of the decade sweep that
-stops short of 4 MHz: 445 nV/rtHz at 100 Hz (flicker), a floor of 29.6 nV/rtHz near 200 kHz, and a
-peak of 53 nV/rtHz near 1.78 MHz, just under the cutoff.
+`doc/noise_density.png` (made by `make noise_density` with `studies/noise_plot.py` from the
+extracted run) is the total output density from 100 Hz to 3.98 MHz, the last point of the decade
+sweep that stops short of 4 MHz: 431 nV/rtHz at 100 Hz (flicker), a floor of 31.7 nV/rtHz near 180
+kHz, and a peak of 63.8 nV/rtHz near 1.78 MHz, just under the cutoff.
 
 ## Cutoff
 

@@ -172,60 +172,60 @@ MHz with more than a few microamps is compressed. ff was not run.
 ## Error budget
 
 The three budgets below split the output offset, the output noise and the cutoff error among their
-sources. Each names its run; `budget.md` holds the method and the full tables.
-
-The tables were run before the TIA's input pair was degenerated and cascoded and before the TIA,
-bias cell and DAC were drawn (commits 0794976 to b97e02b); they have not been rerun since. What has
-been run on the present TIA: the channel's offset rows (table above) and, outside CI, scratch runs
-with one block's mismatch alone at ff (schematic netlists, 30 samples, with the pair's first
-degeneration of 5 kOhm): TIA 1.67 mV, VDBA1's pair 1.70 mV and VDBA1's mirror 0.46 mV (1 sigma),
-and 100 samples of the whole channel at 2.44 mV. The TIA's share fell with the present sizes: the
-TIA alone with an ideal 10 uA bias gave 0.91 mV at tt and 0.89 mV at ff against 1.32 and 1.25 mV before
-(60 samples each; `failures.md`). The noise row reads 66.3 uV against 61.2 uV before, the
-degeneration resistors' noise among it; the split by block below is the earlier circuit's.
+sources, on the circuits as drawn (VDBA1's input pair 24 + 24 npn13G2, every block drawn), each on
+the four extractions and on the schematics. Each names its run; `budget.md` holds the method and
+the full tables.
 
 ### Offset
 
-The offset bench (out - vref, dark, code 7) over 30 fixed-seed mismatch samples with only one
-block's devices mismatched (`make budget` on commit 0794976, schematic netlists, the core's
-schematic included):
+The offset bench (out - vref, dark, code 7, by Newton from the settled nets) over 30 fixed-seed
+mismatch samples with only one block's devices mismatched (`make budget_offset` on commit 62b41b6):
 
-| Source | tt mean | tt 3 sigma | ff mean | ff 3 sigma |
-|---|---|---|---|---|
-| TIA (op-amp, Rf, Ro and capacitors) | +0.38 mV | 3.18 mV | +0.53 mV | 3.18 mV |
-| VDBA1 npn pair (8 + 8 npn13G2) | -0.03 mV | 4.00 mV | +0.02 mV | 5.10 mV |
-| VDBA1 pmos mirror and its cascodes | +0.25 mV | 1.35 mV | +0.41 mV | 1.37 mV |
-| every other device | +0.31 mV | 0.01 mV | +0.45 mV | 0.01 mV |
-| all devices together | -0.04 mV | 5.79 mV | +0.01 mV | 6.53 mV |
+| Source | Netlists | tt mean | tt 3 sigma | ff mean | ff 3 sigma |
+|---|---|---|---|---|---|
+| TIA (op-amp, Rf, Ro and capacitors) | extracted | -0.08 mV | 2.61 mV | -0.05 mV | 2.63 mV |
+| VDBA1 npn pair (24 + 24 npn13G2) | extracted | +0.12 mV | 1.75 mV | +0.20 mV | 2.23 mV |
+| VDBA1 pmos mirror and its cascodes | extracted | -0.12 mV | 1.97 mV | -0.10 mV | 1.96 mV |
+| every other device | extracted | -0.06 mV | 0.01 mV | -0.04 mV | 0.01 mV |
+| all devices together | extracted | +0.08 mV | 3.38 mV | +0.20 mV | 3.60 mV |
+| TIA | schematic | +0.23 mV | 3.91 mV | +0.24 mV | 3.82 mV |
+| VDBA1 npn pair | schematic | +0.12 mV | 2.11 mV | +0.20 mV | 2.69 mV |
+| VDBA1 pmos mirror and its cascodes | schematic | -0.12 mV | 1.35 mV | -0.08 mV | 1.37 mV |
+| every other device | schematic | -0.06 mV | 0.01 mV | -0.04 mV | 0.01 mV |
+| all devices together | schematic | +0.20 mV | 4.32 mV | +0.23 mV | 4.66 mV |
 
-With no mismatch the offset is +0.31 mV at tt: +0.37 mV from the TIA's op-amp, -0.07 mV from
-VDBA1's base current (about 7.5 nA) across Ro, and +0.01 mV from VDBA1. The npn pair dominates: the
-kit gives each npn13G2 instance a 10 % area sigma, and eight devices a side give 1.33 mV (1 sigma) at
-tt. The channel's offset rows on the present circuits give -5.80 to +6.12 mV at tt (table above).
+With no mismatch the offset is -0.06 mV at tt on both netlists: +0.01 mV from the TIA's op-amp,
+-0.08 mV from VDBA1's base current (about 8 nA) across Ro, and +0.01 mV from VDBA1. With 24 + 24
+npn13G2 (8 + 8 before) VDBA1's pair no longer dominates: the TIA leads on both netlists. The
+extraction's TIA sigma is two thirds of the schematic's and its mirror's half as large again; the
+extraction writes each drawn finger as an instance of its own, and the kit draws each instance's
+mismatch apart (`budget.md`). The 100-sample record at ff on the extractions gives -4.43 to +4.54 mV
+(`studies.md`, section Offset record at ff; commit 62b41b6), against -3.40 to +3.79 mV from the
+sign-off's 30 samples, within the 30-sample figure's sampling error.
 
 ### Noise
 
 The channel's .noise at 75 uA, code 7, tt, integrated from 100 Hz to 2 MHz and grouped by block
-from ngspice's per-device contributions (`make budget` on commit 0794976, schematic netlists):
+from ngspice's per-device contributions (`make budget_split` on commit 22b0fe5):
 
-| Block | rms | Share of the noise power |
-|---|---|---|
-| TIA | 36.0 uV | 36.4 % |
-| VDBA1 | 29.8 uV | 24.9 % |
-| VDBA2 | 26.1 uV | 19.2 % |
-| VDBA3 | 15.0 uV | 6.3 % |
-| bias core and DAC | 21.6 uV | 13.1 % |
-| the rest (vref source, clamps) | 1.7 uV | 0.1 % |
-| total | 59.7 uV | 100 % |
+| Block | Extracted rms | Share of the noise power | Schematic rms | Share |
+|---|---|---|---|---|
+| TIA | 43.5 uV | 40.8 % | 42.8 uV | 42.7 % |
+| VDBA1 | 31.3 uV | 21.0 % | 30.2 uV | 21.3 % |
+| VDBA2 | 28.5 uV | 17.5 % | 26.7 uV | 16.6 % |
+| VDBA3 | 16.8 uV | 6.1 % | 15.3 uV | 5.5 % |
+| bias core and DAC | 26.0 uV | 14.6 % | 24.4 uV | 13.9 % |
+| the rest (vref source, clamps) | 1.8 uV | 0.1 % | 1.7 uV | 0.1 % |
+| total | 68.2 uV | 100 % | 65.5 uV | 100 % |
 
-The noise row read 61.2 uV on that circuit and reads 66.3 uV now (table above; limit 150 uV). The largest single
-sources are VDBA1's follower bias diode (21.2 uV), Ro (17.1 uV) and each of the TIA's input pair
-(17.1 uV).
+The extracted total is the noise row (limit 150 uV). The largest single sources are VDBA1's
+follower bias diode (21.5 uV), VDBA2's (16.4 uV), each of the TIA's loads (15.6 uV) and each of its
+input pair (14.4 uV; schematic figures).
 
 ![output noise density](noise_density.png)
 
-`noise_density.png` (made by `studies/noise_plot.py`, same run): 445 nV/rtHz at 100 Hz, a floor of
-30 nV/rtHz near 200 kHz and 53 nV/rtHz near 1.8 MHz.
+`noise_density.png` (made by `studies/noise_plot.py` from the extracted run): 431 nV/rtHz at 100
+Hz, a floor of 31.7 nV/rtHz near 180 kHz and 63.8 nV/rtHz near 1.78 MHz.
 
 ### Cutoff
 
@@ -311,10 +311,10 @@ procedures (`layout/draw.tcl`). Sizes are signoff's figures from the run of the 
 | Block | Size | Area | Matching drawn |
 |---|---|---|---|
 | tia | 145.4 x 134.4 um | 19,542 um2 | input pair M1/M2 finger by finger in a common-centroid row with dummy fingers at the ends; Rs1/Rs2, M1n/M2n, the mirror M3/M4 and its cascodes likewise; Rf and Ro as rppd stripes with dummy stripes; Cf (9 units) and Co (4 units) as cap_cmim arrays; iin and fb short, at the far end from oa and out |
-| filter_core | 297.0 x 340.7 um | 101,173 um2 | each VDBA's npn pair in a common-centroid array of 8 + 8; the capacitor array of 56 units (32 : 16 : 8) in common centroid inside a ring of 34 dummies; vin and out routed apart |
+| filter_core | 297.0 x 367.5 um | 109,145 um2 | each VDBA's npn pair in a common-centroid array of 24 + 24 (six rows of eight); the capacitor array of 56 units (32 : 16 : 8) in common centroid inside a ring of 34 dummies; vin and out routed apart |
 | bias | 49.7 x 70.1 um | 3,478 um2 | Q1 (4) at the centre of a 6 x 6 array of Q2 (32); R_B as three unit stripes and RE between dummy stripes; the pmos output units in one row in common centroid |
 | dac | 188.3 x 43.7 um | 8,225 um2 | 7 x 17 single-finger units (L 8 um), each output's fixed leg and bits interleaved about the diode MD in common centroid, a dummy at each row's end |
-| all four | | 132,418 um2 | |
+| all four | | 140,390 um2 | |
 
 The bias cell's array has no ring of dummy npn13G2: a dummy at zero bias sent every operating point
 of the channel's benches through gmin stepping and left some without one (`failures.md`). Q1's

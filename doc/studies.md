@@ -25,6 +25,26 @@ share follows from the kit's 10 % area sigma per npn13G2 instance with 8 devices
 devices a side would lower it. The channel's offset row (TIA and VDBA1 together, limit 8 mV) is what
 binds; its figures are in the README.
 
+## Offset record at ff (make offset_record)
+
+The channel's offset bench (`signoff/tolvane.toml`, row offset: out - vref, dark, code 7, by
+Newton from the nets settled from the seed) at ff on the four extractions, over 100 fixed-seed
+mismatch samples (seeds 1 to 100), on commit 62b41b6 with a clean tree; log in
+`build/studies/offset_record.log`, 4 minutes 37 seconds with four samples at a time.
+
+| Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| 1 to 100 | +0.053 mV | 1.495 mV | -4.43 mV | +4.54 mV |
+| 1 to 30 | +0.195 mV | 1.198 mV | -3.40 mV | +3.79 mV |
+
+Samples 1 to 30 of the record gave the same values, sample by sample to the printed digit, as the
+sign-off's offset_corners row at ff in the clean-clone run of b713140 (same circuits). Their sigma
+is 0.80 of the 100 samples'; for 30 draws from a normal distribution the 95 % range of that ratio
+is 0.74 to 1.26 (chi-square, 29 degrees of freedom), so the two agree within the 30-sample
+figure's sampling error, and the 30-sample row reads about 0.75 mV under the 100-sample figure. The
+100-sample mean + 3 sigma, 4.54 mV, is 43 % inside the 8 mV limit; a 100-sample sigma is itself
+uncertain by about 7 % (one standard error).
+
 ## Trim yield (make trim_yield)
 
 The trim bench (code search at 27 C, then the channel's .ac at 0, 75 and 150 uA with the chosen
