@@ -259,7 +259,7 @@ IP's pins in order (vdd, vss, iin, vref, out, trim0..trim3), and the trim pins s
 comparison with half the supply. In ngspice it is loaded with `pre_osdi` (or `osdi` in
 .spiceinit) and placed as an N element:
 
-    .model tolvane_tt tolvane_channel zt=1996.33 f_cl=6.451e6 q_cl=0.672 ...
+    .model tolvane_tt tolvane_channel zt=1999.17 f_cl=5.964e6 q_cl=0.676 ...
     n1 vdd 0 iin vref out t0 t1 t2 t3 tolvane_tt
 
 The model holds the TIA as Zt through its closed-loop pole pair (f_cl, q_cl) and its output pole
@@ -273,17 +273,17 @@ channel at the run's corner, code 7 and 75 uA, by small-signal currents injected
 own nets: the tail node for g_m, z for the transconductance and the z node's conductance, w for the
 follower's output resistance; C_z and f_ex are then set so that each stage's w / (v_p - v_n)
 equals the transistors' at the cutoff in magnitude and phase. The parameters at the three corners
-are tabled in `model_records.md`. The model agrees with the transistors within 0.3 % in cutoff at
-codes 0, 7 and 15 at every corner (table above).
+are tabled in `model_records.md`. The model agrees with the transistors within 1.0 % in cutoff at
+codes 0, 7 and 15 at every corner (row model_cutoff, table above; limit 3 %), reading under them.
 
 The model is linear and small-signal. It carries no noise, no temperature or supply dependence (its
 parameters hold at the corner they were measured at), no feedthrough from VDBA1's n input to out
-(so its 20 MHz attenuation is that of the filter alone, about 90 dB against the channel's 62 dB), no
+(so its 20 MHz attenuation is that of the filter alone, about 92 to 101 dB against the channel's 53 to 55 dB), no
 shift of the output's mean under large modulation, and no start-up, overload or clamp behaviour.
 
 ### Records on the model
 
-`make model-records` (`model_records.md`, commit 53875d0) runs the model bench at each corner and
+`make model-records` (`model_records.md`, commit 762ef27) runs the model bench at each corner and
 then, on the model, the cutoff against every trim code, the response from 10 kHz to 100 MHz, the
 output under a 10,000-bit pseudo-random NRZ pattern at 40 Mb/s and steps of photocurrent.
 
@@ -291,12 +291,12 @@ output under a 10,000-bit pseudo-random NRZ pattern at 40 Mb/s and steps of phot
 
 | Corner | Model's code | Cutoff | Codes inside 1.84 to 2.16 MHz | Pattern DC error | Step overshoot | Settling to 0.1 % |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 8 | 2.016 MHz | 6 to 9 | +0.23 mV | 9.5 % | 1.15 us |
-| ss, -40 C | 13 | 1.988 MHz | 11 to 15 | +0.16 mV | 9.1 % | 1.15 us |
-| ff, 105 C | 3 | 1.969 MHz | 2 to 4 | +0.38 mV | 9.8 % | 1.18 us |
+| tt, 27 C | 7 | 1.980 MHz | 6 to 9 | -0.06 mV | 10.4 % | 1.34 us |
+| ss, -40 C | 12 | 1.971 MHz | 11 to 15 | -0.05 mV | 10.0 % | 1.34 us |
+| ff, 105 C | 3 | 2.013 MHz | 2 to 4 | -0.05 mV | 10.7 % | 1.33 us |
 
-The monitor loop sees a step of photocurrent settle to 0.1 % within 1.2 us, with a rise (10 to
-90 %) of about 190 ns and about 10 % overshoot. The pattern's DC error is the model's offset: the
+The monitor loop sees a step of photocurrent settle to 0.1 % within 1.4 us, with a rise (10 to
+90 %) of about 190 ns and about 10 to 11 % overshoot. The pattern's DC error is the model's offset: the
 model's level does not move with the modulation; the transistors' modulation_shift row (0.31 mV
 worst) holds that effect.
 
