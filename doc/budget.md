@@ -158,99 +158,95 @@ The channel's cutoff error by source, from the trim bench (`benches/trim.py`: co
 at the corner's process and supply, then the channel's .ac at 0, 75 and 150 uA at the run's
 temperature with the chosen code and with code 7). `make budget_cutoff` runs every part
 (`budget_cutoff_corners`, `budget_cutoff_samples`, then `studies/budget_cutoff.py`, which prints
-the tables below from the runs' logs in `build/budget/cutoff/`). For this record the target's
-commands were started one or two at a time by hand, not through one run of the target; the
-summary's output is `build/studies/budget_cutoff.log`, the samples' logs
-`build/studies/budget_cutoff_samples_bias.log` and `build/studies/budget_cutoff_samples_all.log`
-(the target's `budget_cutoff_samples.log`, renamed after each run), and each corner run's log
-`build/budget/cutoff/trim_KIND_CORNER.log`. The extracted runs at tt and ss wrote to
-`build/budget_cutoff/` and were moved into `build/budget/cutoff/` when they had ended. The circuits, benches and
-configuration `signoff/tolvane.toml` are those of commit 53875d0 in every run; the later commits
-in the table below changed only the study's files and the model records. The runs on 65c49c3 and
-b97e02b had uncommitted edits in files that they do not read (this study's summary script; the
-README, `.ci/run`, other docs and the Makefile's datasheet target).
+the tables below from the runs' logs in `build/budget/cutoff/`). For this record the two parts were
+run one after the other as their own targets, and the summary by hand as `python3
+studies/budget_cutoff.py build/budget/cutoff doc/model_records.md`, its output in
+`build/studies/budget_cutoff.log`; each corner run's log is `build/budget/cutoff/trim_KIND_CORNER.log`
+and the samples' `build/studies/budget_cutoff_samples.log`. The circuits, benches and
+configuration are the same in every run (VDBA1's pair 24 + 24, every block drawn); the commits
+between differ in the Makefile's sample parallelism and in docs.
 
 | Run | Command | Commit | Netlists |
 |---|---|---|---|
-| corners, extracted (tt, ss) | `signoff sim signoff/tolvane.toml trim --corner C -j 1 --out build/budget/cutoff/trim_extracted_C` | 53875d0 | filter_core's Magic extraction, tia, bias and dac schematics (as configured) |
-| corners, extracted (ff) | same | 694f6d1 | same |
-| corners, schematic (tt) | same with `--schematic` | 694f6d1 | schematics of every block (filter_core: the drawn core's schematic) |
-| corners, schematic (ss, ff) | same with `--schematic` | 65c49c3 | same |
-| bias mismatch, 30 samples at tt | `make budget_cutoff_samples BUDGET_CUTOFF_SAMPLES=bias:30` | 65c49c3 | schematics, mismatch on in the bias cell alone |
-| all mismatch, 20 samples at tt | `make budget_cutoff_samples BUDGET_CUTOFF_SAMPLES=all:20` | b97e02b | schematics, mismatch on in every device |
+| corners, extracted (tt, ss, ff) | `signoff sim signoff/tolvane.toml trim --corner C -j 1 --out build/budget/cutoff/trim_extracted_C` | 62b41b6 (README and datasheet edited) | the four blocks' Magic extractions (as configured) |
+| corners, schematic (tt, ss, ff) | same with `--schematic` | 62b41b6 (same) | schematics of every block (filter_core: the drawn core's schematic) |
+| bias mismatch, 30 samples at tt | `make budget_cutoff_samples` (`studies/budget_cutoff.toml`, block bias) | de44fad (README, datasheet and studies.md edited) | extractions, and schematics; mismatch on in the bias cell alone |
+| all mismatch, 20 samples at tt | same, block all | de44fad (same) | extractions, and schematics; mismatch on in every device |
+| quantisation, model | `make model-records` (`model_records.md`) | 762ef27 | the model with each corner's bench parameters |
 
 Each corner run covers -40, 27 and 105 C with the code chosen at 27 C. Where ngspice finds no
-operating point at 105 C the bench takes that state's response from photocurrent tones: 1 of the
-6 states at tt on the extracted core, 5 of 6 at tt and at ss on the schematic core; every other
-state is by .ac. The bench's figures `fc_untrimmed_mhz` (code 7) and `fc_mhz` (the chosen code)
+operating point at 105 C the bench takes that state's response from photocurrent tones: 2 of the
+6 states at tt and all 6 at ss on the schematic core; every state on the extracted core is by .ac. The bench's figures `fc_untrimmed_mhz` (code 7) and `fc_mhz` (the chosen code)
 are each the farthest from 2.0 MHz of the three light levels.
 
 ### Process corner, untrimmed (extracted core)
 
 | Corner | Temperature | Code chosen at 27 C | Untrimmed, code 7 | Untrimmed against 2.0 MHz | Trimmed | Trimmed against 2.0 MHz |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 8 | 1.9535 MHz | -2.32 % | 2.0578 MHz | +2.89 % |
-| tt | 27 C | 8 | 1.9342 MHz | -3.29 % | 2.0352 MHz | +1.76 % |
-| tt | 105 C | 8 | 1.9060 MHz | -4.70 % | 1.9859 MHz | -0.71 % |
-| ss | -40 C | 14 | 1.6023 MHz | -19.89 % | 2.0867 MHz | +4.33 % |
-| ss | 27 C | 14 | 1.5858 MHz | -20.71 % | 2.0580 MHz | +2.90 % |
-| ss | 105 C | 14 | 1.5578 MHz | -22.11 % | 2.0234 MHz | +1.17 % |
-| ff | -40 C | 3 | 2.4596 MHz | +22.98 % | 2.0296 MHz | +1.48 % |
-| ff | 27 C | 3 | 2.4341 MHz | +21.70 % | 2.0108 MHz | +0.54 % |
-| ff | 105 C | 3 | 2.4019 MHz | +20.10 % | 1.9712 MHz | -1.44 % |
+| tt | -40 C | 7 | 2.0225 MHz | +1.13 % | 2.0225 MHz | +1.13 % |
+| tt | 27 C | 7 | 1.9896 MHz | -0.52 % | 1.9896 MHz | -0.52 % |
+| tt | 105 C | 7 | 1.9645 MHz | -1.77 % | 1.9645 MHz | -1.77 % |
+| ss | -40 C | 13 | 1.6431 MHz | -17.84 % | 2.0730 MHz | +3.65 % |
+| ss | 27 C | 13 | 1.6287 MHz | -18.57 % | 2.0516 MHz | +2.58 % |
+| ss | 105 C | 13 | 1.6076 MHz | -19.62 % | 2.0264 MHz | +1.32 % |
+| ff | -40 C | 3 | 2.5190 MHz | +25.95 % | 2.0743 MHz | +3.71 % |
+| ff | 27 C | 3 | 2.5002 MHz | +25.01 % | 2.0593 MHz | +2.97 % |
+| ff | 105 C | 3 | 2.4721 MHz | +23.61 % | 2.0375 MHz | +1.87 % |
 
-The untrimmed cutoff spans -22.1 % (ss, 105 C) to +23.0 % (ff, -40 C) of 2.0 MHz; the trim takes
-it out. Every trimmed figure lies inside the cutoff_trimmed limits (1.84 to 2.16 MHz); the worst is
-+4.33 % (ss, -40 C, dark).
+The untrimmed cutoff spans -19.6 % (ss, 105 C) to +26.0 % (ff, -40 C) of 2.0 MHz, against -22.1 to
++23.0 % at commit 53875d0 (VDBA1's pair 8 + 8, the TIA before its pair was degenerated and
+cascoded, only the core drawn): at code 7 and 27 C the cutoff is now 2.7 to 2.9 % higher at every
+corner, and the code moves by one at tt (7 for 8) and at ss (13 for 14). The commits between were
+not split by cause; the pair's share of the move is in the failure log (filter_core). The trim takes it out. Every trimmed figure lies inside the
+cutoff_trimmed limits (1.84 to 2.16 MHz); the worst is +3.71 % (ff, -40 C).
 
-### Bias core mismatch, die to die (schematic netlists)
+### Bias core mismatch, die to die
 
 The trim bench at tt over fixed-seed mismatch samples (seeds 1 to 30, `studies/budget_cutoff.toml`)
 with the kit's per-instance mismatch switch off (`mm_ok=0`) on every device outside the bias cell
-(`studies/budget_netlists.py`, variant `bias`: the cell's 71 devices, the 4 against 32 npn13G2 of
-the core, R_B and the cascoded pmos mirrors that feed the DAC's reference among them). The study's
-row holds each sample's trimmed cutoff to the cutoff_trimmed limits; the untrimmed spread is read
-from each sample's `fc_untrimmed_mhz` (code 7, 27 C). Sigma is the sample standard deviation.
+(`studies/budget_netlists.py`, variant `bias`: the 4 against 32 npn13G2 of the core, R_B and the
+cascoded pmos mirrors that feed the DAC's reference among them), and over seeds 1 to 20 with every
+device's mismatch on (variant `all`), on the extractions and on the schematics. The study's row
+holds each sample's trimmed cutoff to the cutoff_trimmed limits; the untrimmed spread is read from
+each sample's `fc_untrimmed_mhz` (code 7, 27 C). Sigma is the sample standard deviation.
 
-| Mismatch in | Samples | Untrimmed mean | Sigma | 3 sigma, % of the mean | Untrimmed range | Codes chosen | Trimmed range |
-|---|---|---|---|---|---|---|---|
-| bias cell | 30 | 1.9470 MHz | 0.0543 MHz | 8.36 % | 1.8615 to 2.0595 MHz | 7 to 9 | 1.9590 to 2.0595 MHz |
-| every device | 20 | 1.9492 MHz | 0.0600 MHz | 9.23 % | 1.8796 to 2.0532 MHz | 7 to 9 | 1.9679 to 2.0616 MHz |
+| Netlists | Mismatch in | Samples | Untrimmed mean | Sigma | 3 sigma, % of the mean | Untrimmed range | Codes chosen | Trimmed range |
+|---|---|---|---|---|---|---|---|---|
+| extracted | bias cell | 30 | 1.9827 MHz | 0.0675 MHz | 10.21 % | 1.8667 to 2.1049 MHz | 6 to 9 | 1.9672 to 2.0593 MHz |
+| extracted | every device | 20 | 2.0110 MHz | 0.0784 MHz | 11.69 % | 1.8595 to 2.1708 MHz | 5 to 9 | 1.9582 to 2.0552 MHz |
+| schematic | bias cell | 30 | 1.9771 MHz | 0.0553 MHz | 8.39 % | 1.8762 to 2.1033 MHz | 6 to 9 | 1.9692 to 2.0550 MHz |
+| schematic | every device | 20 | 1.9826 MHz | 0.0626 MHz | 9.47 % | 1.8882 to 2.1291 MHz | 6 to 8 | 1.9682 to 2.0555 MHz |
 
-The bias cell's 3 sigma of 8.36 % compares with the architecture's 7.8 % for the core's npn13G2
-alone ("Tolvane: architecture and budgets", section Budgets); a 30-sample sigma has a relative
-standard error of about 13 %, so the two are not told apart here, and the share of the cell's
-mirrors was not separated. The trim takes this spread out: no sample fell outside 1.84 to 2.16 MHz
-after trim. With the rest's mismatch off the kit's rppd mismatch section does not return the
-nominal resistor (see Systematic offset above); that shifts every sample alike and does not enter
-the spread.
-
-With every device mismatched (seeds 1 to 20) the 3 sigma is 9.23 %; a 20-sample sigma has a
-relative standard error of about 16 %, so the bias cell's share and the rest's are not separated by
-these runs. The trim yield record in `studies.md` (every device, 20 samples at tt, on the filter
-core's extraction, commit 8050e3e) gave 1.824 to 2.093 MHz untrimmed, codes 6 to 9 and 1.967 to
-2.060 MHz trimmed; the extraction names and orders its devices otherwise, so its samples draw other
-numbers than these.
+The bias cell's 3 sigma is 10.2 % on the extraction and 8.4 % on the schematic, against the
+architecture's 7.8 % for the core's npn13G2 alone ("Tolvane: architecture and budgets", section
+Budgets); a 30-sample sigma has a relative standard error of about 13 %, so the two netlists
+(ratio 1.22) are not told apart here, and the share of the cell's mirrors was not separated. The
+two netlists draw other numbers (the extraction names and orders its devices otherwise and writes
+each drawn finger as an instance of its own). With every device mismatched the 3 sigma is 11.7 %
+and 9.5 %; a 20-sample sigma has a relative standard error of about 16 %, so the bias cell's share
+and the rest's are not separated by these runs. The trim takes the spread out: no sample of any run
+fell outside 1.84 to 2.16 MHz after trim. With the rest's mismatch off the kit's rppd mismatch
+section does not return the nominal resistor (see Systematic offset above); that shifts every
+sample alike and does not enter the spread.
 
 ### Trim quantisation
 
 The most that the nearest code misses by is half the larger step to a neighbouring code, as a share
 of the code's cutoff. The model's figures come from the Verilog-A model's code sweep in
-`model_records.md` (section Cutoff against trim code; run on commit 53875d0, at the corner's own
-temperature: 27 C at tt, -40 C at ss, 105 C at ff), not from transistors. The transistor figures
-come from the cutoffs that the trim bench's code search printed at 27 C in its command.log (extracted
-core, the runs above). A die's bias mismatch moves its code: two codes are 0.088 I0, about the bias
-core's 3 sigma at code 7, so the last column takes the worst code within two of the corner's code.
+`model_records.md` (section Cutoff against trim code; at the corner's own temperature: 27 C at tt,
+-40 C at ss, 105 C at ff), not from transistors. The transistor figures come from the cutoffs that
+the trim bench's code search printed at 27 C in its command.log (extracted core, the runs above).
+A die's bias mismatch moves its code: two codes are 0.088 I0, about the bias core's 3 sigma at code
+7, so the last column takes the worst code within two of the corner's code.
 
 | Corner | Code at 27 C | Searched codes at 27 C (transistors) | Half step, transistors | Half step, model, same code | Half step, model, worst within two codes |
 |---|---|---|---|---|---|
-| tt | 8 | 7: 1.9350, 8: 2.0166, 9: 2.0967 MHz | 2.02 % | 2.01 % | 2.22 % (code 6) |
-| ss | 14 | 12: 1.9043, 13: 1.9658, 14: 2.0268, 15: 2.0876 MHz | 1.50 % | 1.51 % | 1.64 % (code 12) |
-| ff | 3 | 2: 1.8951, 3: 2.0005, 4: 2.1046 MHz | 2.63 % | 2.63 % | 2.97 % (code 1) |
+| tt | 7 | 6: 1.9052, 7: 1.9905, 8: 2.0718 MHz | 2.14 % | 2.14 % | 2.37 % (5 to 9) |
+| ss | 13 | 11: 1.8964, 12: 1.9600, 13: 2.0243, 14: 2.0879 MHz | 1.59 % | 1.61 % | 1.76 % (11 to 15) |
+| ff | 3 | 2: 1.9399, 3: 2.0483, 4: 2.1563 MHz | 2.65 % | 2.67 % | 3.02 % (1 to 5) |
 
-At tt the model's codes 7, 8 and 9 (1.9349, 2.0158 and 2.0962 MHz) lie within 0.04 % of the
-transistors' search. The code search's own miss at 27 C and 75 uA was +0.83 % at tt, +1.34 % at
-ss and +0.03 % at ff.
+The model's half steps lie within 0.02 % of the transistors' at the same code. The code search's
+own miss at 27 C and 75 uA was -0.48 % at tt, +1.22 % at ss and +2.42 % at ff.
 
 ### Temperature and light after trim (extracted core)
 
@@ -259,16 +255,16 @@ same at 27 C. Light: at each temperature, the cutoff at 0 and 150 uA against the
 
 | Corner | Code | -40 C | 27 C | 105 C | Temperature, % of 27 C | Light 0 to 150 uA, % of 75 uA |
 |---|---|---|---|---|---|---|
-| tt | 8 | 2.0346 MHz | 2.0166 MHz | 1.9887 MHz | -1.38 to +0.89 % | -0.14 to +1.14 % |
-| ss | 14 | 2.0472 MHz | 2.0268 MHz | 1.9977 MHz | -1.44 to +1.01 % | -0.12 to +1.93 % |
-| ff | 3 | 2.0171 MHz | 2.0005 MHz | 1.9721 MHz | -1.42 to +0.83 % | -0.05 to +0.62 % |
+| tt | 7 | 2.0039 MHz | 1.9905 MHz | 1.9665 MHz | -1.21 to +0.67 % | -0.10 to +0.93 % |
+| ss | 13 | 2.0390 MHz | 2.0243 MHz | 2.0026 MHz | -1.07 to +0.73 % | -0.06 to +1.67 % |
+| ff | 3 | 2.0610 MHz | 2.0483 MHz | 2.0277 MHz | -1.01 to +0.62 % | -0.04 to +0.65 % |
 
-The cutoff falls by 2.2 to 2.4 % from -40 to 105 C at every corner. R_B's temperature
-coefficients (TC1 +170 ppm/K, TC2 0.4 ppm/K2: R_B about -1.0 % at -40 C and +1.6 % at 105 C against
-27 C) predict about +1.0 and -1.5 % through g_m = k ln(N) / (2 R_B); the other terms were not
-separated. The dark cutoff is the highest at every
-corner and temperature (up to 1.93 % above 75 uA at ss, -40 C); the light dependence is not among
-the architecture's budget terms and was not traced to a device.
+The cutoff falls by 1.6 to 1.9 % from -40 to 105 C at every corner (2.2 to 2.4 % with the 8 + 8
+pair). R_B's temperature coefficients (TC1 +170 ppm/K, TC2 0.4 ppm/K2: R_B about -1.0 % at -40 C
+and +1.6 % at 105 C against 27 C) predict about +1.0 and -1.5 % through g_m = k ln(N) / (2 R_B);
+the other terms were not separated. The dark cutoff is the highest at every corner and temperature
+(up to 1.67 % above 75 uA at ss); the light dependence is not among the architecture's budget terms
+and was not traced to a device.
 
 ### Extraction (schematic core against extracted core)
 
@@ -276,22 +272,24 @@ The same runs with `--schematic`. Both netlists choose the same code at every co
 
 | Corner | Temperature | Code 7, 75 uA, extracted / schematic | Schematic less extracted | Trimmed, 75 uA, extracted / schematic | Schematic less extracted | Bench's trimmed figure, schematic less extracted |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 1.9535 / 1.9632 MHz | +0.50 % | 2.0346 / 2.0429 MHz | +0.41 % | +0.60 % |
-| tt | 27 C | 1.9350 / 1.9442 MHz | +0.48 % | 2.0166 / 2.0244 MHz | +0.39 % | +0.54 % |
-| tt | 105 C | 1.9080 / 1.9159 MHz | +0.41 % | 1.9887 / 1.9954 MHz | +0.34 % | +1.51 % |
-| ss | -40 C | 1.6023 / 1.6078 MHz | +0.34 % | 2.0472 / 2.0450 MHz | -0.11 % | +0.14 % |
-| ss | 27 C | 1.5859 / 1.5911 MHz | +0.33 % | 2.0268 / 2.0246 MHz | -0.11 % | +0.09 % |
-| ss | 105 C | 1.5581 / 1.5616 MHz | +0.22 % | 1.9977 / 1.9933 MHz | -0.22 % | +0.05 % |
-| ff | -40 C | 2.4320 / 2.4475 MHz | +0.64 % | 2.0171 / 2.0344 MHz | +0.86 % | +1.01 % |
-| ff | 27 C | 2.4119 / 2.4267 MHz | +0.61 % | 2.0005 / 2.0171 MHz | +0.83 % | +0.95 % |
-| ff | 105 C | 2.3820 / 2.3957 MHz | +0.58 % | 1.9721 / 1.9907 MHz | +0.94 % | +0.90 % |
+| tt | -40 C | 2.0039 / 1.9889 MHz | -0.75 % | 2.0039 / 1.9889 MHz | -0.75 % | -1.67 % |
+| tt | 27 C | 1.9905 / 1.9743 MHz | -0.81 % | 1.9905 / 1.9743 MHz | -0.81 % | -0.84 % |
+| tt | 105 C | 1.9665 / 1.9505 MHz | -0.81 % | 1.9665 / 1.9505 MHz | -0.81 % | -0.90 % |
+| ss | -40 C | 1.6431 / 1.6304 MHz | -0.77 % | 2.0390 / 2.0132 MHz | -1.27 % | -1.24 % |
+| ss | 27 C | 1.6287 / 1.6164 MHz | -0.76 % | 2.0243 / 1.9992 MHz | -1.24 % | -1.21 % |
+| ss | 105 C | 1.6076 / 1.5943 MHz | -0.83 % | 2.0026 / 1.9715 MHz | -1.55 % | -2.71 % |
+| ff | -40 C | 2.4911 / 2.4719 MHz | -0.77 % | 2.0610 / 2.0535 MHz | -0.36 % | -0.31 % |
+| ff | 27 C | 2.4763 / 2.4575 MHz | -0.76 % | 2.0483 / 2.0408 MHz | -0.37 % | -0.32 % |
+| ff | 105 C | 2.4517 / 2.4327 MHz | -0.77 % | 2.0277 / 2.0199 MHz | -0.38 % | -0.35 % |
 
-The bench's figure at tt, 105 C differs by 1.51 % because its farthest light level changes (150 uA
-on the extraction, dark on the schematic, both near 2.0 MHz); at 75 uA the difference is 0.34 %.
-On a die the trim acts on the drawn circuit, so the static part of this difference is trimmed out
-like a process shift; what stays is its change with code, temperature and light. The budget below
-carries the whole trimmed difference at 75 uA (at most 0.94 %), which is the error of a cutoff
-predicted on the schematic.
+The schematic now reads below the extraction at every corner (at commit 53875d0 it read mostly
+above it, -0.22 to +0.94 % trimmed); the cause of the change was not traced. The bench's figure
+differs by more where its farthest light level changes: at tt, -40 C (dark on the extraction, 75
+uA on the schematic) and at ss, 105 C (150 uA on the extraction, 75 uA on the schematic, whose
+states there are by tones). On a die the trim acts on the drawn circuit, so the static part of this difference
+is trimmed out like a process shift; what stays is its change with code, temperature and light.
+The budget below carries the whole trimmed difference at 75 uA (at most 1.55 %), which is the error
+of a cutoff predicted on the schematic.
 
 ### Budget
 
@@ -300,21 +298,22 @@ Spreads as a share of 2.0 MHz (corners), of the mean (mismatch) or of the code's
 
 | Source | Spread | Run | Removed by the trim | After trim |
 |---|---|---|---|---|
-| Process corner (code 7, -40 to 105 C) | -22.11 to +22.98 % | corners, extracted | yes | - |
-| Bias core mismatch, 3 sigma | +/-8.36 % | bias mismatch, schematic | yes; it moves the code (quantisation) | - |
-| Quantisation | +/-2.97 % (ff, model, worst within two codes); +/-2.63 % at ff's code on transistors | model sweep; corners, extracted | no | +/-2.97 % |
-| Temperature, code from 27 C | -1.44 to +1.01 % | corners, extracted | no | -1.44 to +1.01 % |
-| Light, 0 to 150 uA | -0.14 to +1.93 % | corners, extracted | no | -0.14 to +1.93 % |
-| Extraction | -0.22 to +0.94 % trimmed, +0.22 to +0.64 % untrimmed | corners, both netlists | static part on a die | +/-0.94 % |
-| Sum after trim, linear | | | | -5.49 to +6.85 % |
-| Sum after trim, root-sum-square | | | | +/-3.94 % |
+| Process corner (code 7, -40 to 105 C) | -19.62 to +25.95 % | corners, extracted | yes | - |
+| Bias core mismatch, 3 sigma | +/-10.21 % (extracted), +/-8.39 % (schematic) | bias mismatch | yes; it moves the code (quantisation) | - |
+| Quantisation | +/-3.02 % (ff, model, worst within two codes); +/-2.65 % at ff's code on transistors | model sweep; corners, extracted | no | +/-3.02 % |
+| Temperature, code from 27 C | -1.21 to +0.73 % | corners, extracted | no | -1.21 to +0.73 % |
+| Light, 0 to 150 uA | -0.10 to +1.67 % | corners, extracted | no | -0.10 to +1.67 % |
+| Extraction | -1.55 to -0.36 % trimmed, -0.83 to -0.75 % untrimmed | corners, both netlists | static part on a die | +/-1.55 % |
+| Sum after trim, linear | | | | -5.88 to +6.97 % |
+| Sum after trim, root-sum-square | | | | +/-3.97 % |
 | cutoff_trimmed limit | | | | +/-8 % |
 
 The linear sum adds the terms' extremes on each side (quantisation and extraction counted both
-ways): -5.49 to +6.85 %, against the limit of +/-8 % (1.84 to 2.16 MHz) and the architecture's
-estimate of +/-6.9 % after revision 1. The trimmed cutoffs that the extracted runs measured at the
-nominal die, -1.44 to +4.33 %, lie inside it. Not covered: mismatch at ss and ff and at other
-temperatures than 27 C (the samples ran at tt, 27 C only), the change of the temperature and
-light terms with mismatch, supply other than each corner's own, and the capacitor array's ratio
-mismatch and the VDBAs' alpha and beta drift as separate terms (they are inside the corner runs'
-figures but were not split out).
+ways): -5.88 to +6.97 %, against the limit of +/-8 % (1.84 to 2.16 MHz) and the architecture's
+estimate of +/-6.9 % after revision 1; the root-sum-square takes each term's larger magnitude. The
+trimmed cutoffs that the extracted runs measured at the nominal die, -1.77 to +3.71 %, lie inside
+it, and so does every mismatch sample's trimmed cutoff (-2.09 to +2.97 % of 2.0 MHz). Not covered:
+mismatch at ss and ff and at other temperatures than 27 C (the samples ran at tt, 27 C only), the
+change of the temperature and light terms with mismatch, supply other than each corner's own, and
+the capacitor array's ratio mismatch and the VDBAs' alpha and beta drift as separate terms (they
+are inside the corner runs' figures but were not split out).

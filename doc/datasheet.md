@@ -229,27 +229,29 @@ Hz, a floor of 31.7 nV/rtHz near 180 kHz and 63.8 nV/rtHz near 1.78 MHz.
 
 ### Cutoff
 
-The trim bench's cutoffs at the corners with both netlists, and the trim bench over mismatch
-samples with only the bias cell's devices mismatched (`make budget_cutoff`, commits 53875d0 to
-b97e02b with the circuits of 53875d0; `budget.md` names each run). Spreads are shares of 2.0 MHz,
-of the samples' mean or of the code's cutoff.
+The trim bench's cutoffs at the corners on the extractions and on the schematics (commit 62b41b6),
+and the trim bench over mismatch samples at tt with only the bias cell's devices mismatched, on
+both (`make budget_cutoff_samples` on de44fad; same circuits), with the model's code sweep for the
+quantisation (`make model-records` on 762ef27); `budget.md` names each run. Spreads are shares of
+2.0 MHz, of the samples' mean or of the code's cutoff.
 
 | Source | Spread | Run | After trim |
 |---|---|---|---|
-| Process corner, code 7, -40 to 105 C | -22.1 to +23.0 % | extracted core | removed |
-| Bias core mismatch, 3 sigma of 30 samples at tt | +/-8.4 % | schematic | removed (it moves the code) |
+| Process corner, code 7, -40 to 105 C | -19.6 to +26.0 % | extracted | removed |
+| Bias core mismatch, 3 sigma of 30 samples at tt | +/-10.2 % (extracted), +/-8.4 % (schematic) | both netlists | removed (it moves the code) |
 | Trim quantisation, half a step | +/-3.0 % (ff, two codes either side of its code) | model, checked on transistors at 27 C | +/-3.0 % |
-| Temperature, code chosen at 27 C | -1.4 to +1.0 % | extracted core | -1.4 to +1.0 % |
-| Photocurrent, 0 to 150 uA | -0.1 to +1.9 % | extracted core | -0.1 to +1.9 % |
-| Extraction, schematic against extracted | -0.2 to +0.9 % | both netlists | +/-0.9 % |
-| Sum after trim, linear | | | -5.5 to +6.9 % |
-| Sum after trim, root-sum-square | | | +/-3.9 % |
+| Temperature, code chosen at 27 C | -1.2 to +0.7 % | extracted | -1.2 to +0.7 % |
+| Photocurrent, 0 to 150 uA | -0.1 to +1.7 % | extracted | -0.1 to +1.7 % |
+| Extraction, schematic against extracted | -1.6 to -0.4 % | both netlists | +/-1.6 % |
+| Sum after trim, linear | | | -5.9 to +7.0 % |
+| Sum after trim, root-sum-square | | | +/-4.0 % |
 
-The limit is +/-8 % (1.84 to 2.16 MHz). Over 30 bias-mismatch samples every trimmed cutoff lay
-between 1.959 and 2.060 MHz, and on the extracted core at the corners between -1.4 % and +4.3 % of
-2.0 MHz; the worst is the dark state at ss and -40 C. The budget leaves out mismatch at ss and ff,
-supply other than each corner's own, and the capacitor ratio and the VDBAs' alpha and beta drift as
-separate terms (they are inside the corner figures).
+The limit is +/-8 % (1.84 to 2.16 MHz). Over 30 bias-mismatch samples and 20 samples of every
+device's mismatch, on each netlist, every trimmed cutoff lay between 1.958 and 2.060 MHz, and on
+the extractions at the corners between -1.8 % and +3.7 % of 2.0 MHz; the worst is the dark state at
+ff and -40 C. The budget leaves out mismatch at ss and ff, supply other than each corner's own, and
+the capacitor ratio and the VDBAs' alpha and beta drift as separate terms (they are inside the
+corner figures).
 
 ## Verilog-A model
 
