@@ -121,7 +121,11 @@ Each entry is a failure met while designing, its cause and the fix that went int
   53.15 dB (tt / ss / ff, each worst at -40 C; limit 52 dB), attenuation_isolbox from 62.92 to
   54.65 dB at tt. The core alone (vin to out, the core cutoff deck taken to 100 MHz, tt) fell from
   48.2 to 40.4 dB at 20 MHz on the schematic and from 49.6 to 40.7 dB on the extraction: the
-  junctions carry it, not the drawing. Not fixed: the row holds, 1.1 dB inside at ff.
+  junctions carry it, not the drawing. Not fixed: the row holds, 1.1 dB inside at ff. Over
+  mismatch the attenuation spreads: 20 samples of every device's mismatch at tt, 27 C on the
+  extractions gave 53.0 to 56.2 dB (sigma 0.79 dB; make budget_cutoff_samples on de44fad), so a die
+  3 sigma down at ff, -40 C (53.15 dB nominal) would read about 50.8 dB. The specification holds the
+  row at the corners without mismatch; no mismatch run at ff or -40 C was made.
 - The same pair triples the capacitance on cp and cn ahead of the cascodes: the stages' excess poles
   moved from 50.0 / 75.5 / 229 MHz to 35.2 / 45.8 / 74.0 MHz (model bench, tt), and the response
   peaks more. Gain error at 1 MHz 0.24 / 0.15 / 0.29 dB (was 0.11 / -0.08 / 0.17, limit 0.5); the

@@ -14,16 +14,20 @@ budget gives VDBA1.
 
 | Corner | Mean | Sigma | Mean and 3 sigma | Budget | State |
 |---|---|---|---|---|---|
-| tt | -0.57 mV | 1.53 mV | -5.15 to +4.01 mV | 3.9 mV | missed |
-| ff | -0.65 mV | 1.89 mV | -6.33 to +5.03 mV | 4.9 mV | missed |
+| tt | +0.18 mV | 1.04 mV | -2.93 to +3.29 mV | 3.9 mV | met |
+| ff | +0.26 mV | 1.22 mV | -3.41 to +3.93 mV | 4.9 mV | met |
 
-Run on commit 8f5a64f (schematic of the vdba cell; the figures match the first run on the commit
-that sized the mirror 20/0.8 to 0.01 mV). Runs of the same bench with only one
-kind of device mismatched (30 seeds at tt, scratch decks) put 1.27 mV (1 sigma) in the npn pair and
-0.63 mV in the MOS devices, almost all of it the mirror M1/M2 (1.33 mV at 10/0.4 before). The pair's
-share follows from the kit's 10 % area sigma per npn13G2 instance with 8 devices a side; only more
-devices a side would lower it. The channel's offset row (TIA and VDBA1 together, limit 8 mV) is what
-binds; its figures are in the README.
+Run on commit f1cdf6e (schematic of the vdba cell, the input pair 24 + 24 npn13G2, with a clean
+tree). Before, with 8 + 8 (commit 8f5a64f), the same bench gave a sigma of 1.53 mV (tt) and 1.89 mV
+(ff), both budgets missed; runs of the bench then with only one kind of device mismatched (30 seeds
+at tt, scratch decks) put 1.27 mV (1 sigma) in the npn pair and 0.63 mV in the MOS devices, almost
+all of it the mirror M1/M2. The kit's 10 % area sigma is per npn13G2 instance, so three times the
+instances give 1 / sqrt(3) of the pair's share, about 0.73 mV, and with the mirror's 0.63 mV a
+total near 0.97 mV at tt, inside the 30-sample error of the 1.04 mV measured. The target exits
+non-zero: `signoff sim` at one corner judges both of the study's rows at that corner, their corner
+lists notwithstanding, so the tt row (3.9 mV) reads the ff samples (3.93 mV) as missed; each row at
+its own corner is met (table above). The channel's offset rows (TIA and VDBA1 together, limit
+8 mV) are what bind; their figures are in the README and in `budget.md`.
 
 ## Offset record at ff (make offset_record)
 
@@ -91,11 +95,12 @@ modulation_shift row, 0.31 mV worst); it binds a reading taken while the power i
 ## Offset and noise budget (make budget)
 
 The channel's output offset over mismatch samples with one block's mismatch alone, its systematic
-part split at the TIA's nodes, and the output noise by block, on the schematic netlists: recorded in
-`budget.md`.
+part split at the TIA's nodes, and the output noise by block, on the schematic netlists and on the
+four extractions: recorded in `budget.md`.
 
 ## Cutoff budget (make budget_cutoff)
 
 The trim bench at tt, ss and ff on the extracted and on the schematic core, and over fixed-seed
 mismatch samples at tt with the bias cell's mismatch alone (30) and with every device's (20), on
-the schematic netlists: the cutoff error by source, recorded in `budget.md`, section Cutoff.
+the schematic netlists and on the extractions: the cutoff error by source, recorded in `budget.md`,
+section Cutoff.
