@@ -18,7 +18,7 @@ RF_OHM = 2e3
 WINDOW_MV = {0: 30.0, 300: 60.0}
 
 # supply through 1 Ohm, vref through 100 Ohm, the bias cell's 10 uA into ibias, the photodiode
-# with 2 pF and its junction; on out VDBA1's input: eight npn13G2 units on a 5 uA tail with VCE
+# with 2 pF and its junction; on out VDBA1's input: its p side's 24 npn13G2 units on a 5 uA tail with VCE
 # held at 0.5 V, the start-up clamp to the core's output at 1.35 V, and 10 fF of wiring
 FIXTURE = """
 vsup vsup 0 {{vdd}}
@@ -39,7 +39,7 @@ xclamp out out clamp 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 vclamp clamp 0 1.35
 cw out 0 10f
 """
-PAIR = "\n".join(f"xq{k} cq out tail 0 npn13G2 Nx=1 selft=0" for k in range(1, 9))
+PAIR = "\n".join(f"xq{k} cq out tail 0 npn13G2 Nx=1 selft=0" for k in range(1, 25))
 
 
 def loop(env, light):

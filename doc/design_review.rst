@@ -25,15 +25,15 @@ every block extracted, unless the row says otherwise.
    * - R1
      - A one-device-a-side VDBA1 gives an offset of 11 mV (3 sigma) at tt, over the 8 mV row; the kit draws mismatch per npn13G2 instance
      - high
-     - VDBA pairs of 8 separate unit devices a side; TIA input pair 140 um2 a device
+     - VDBA pairs of 24 separate unit devices a side (8 in the first cut); TIA input pair 140 um2 a device
      - offset row, 30 fixed-seed samples; a mismatch run of VDBA1 alone at tt and ff
-     - offset rows in CI on the four extractions: -5.80 to +6.12 mV (tt), -4.89 to +5.13 mV (ss), -6.92 to +7.39 mV (ff); VDBA1 alone (make vdba1_mismatch, schematic): -5.15 to +4.01 mV at tt and -6.33 to +5.03 mV at ff, over the 3.9 / 4.9 mV the budget gives it (doc/studies.md); by block at ff (schematic, 30 samples, scratch runs of the budget variants): TIA 1.67 mV and VDBA1's pair 1.70 mV (1 sigma) before the TIA's mirror and Rs were resized (doc/failures.md)
+     - offset rows in CI on the four extractions: -3.30 to +3.45 mV (tt), -3.23 to +3.24 mV (ss), -3.40 to +3.79 mV (ff); 100 samples at ff (make offset_record): -4.43 to +4.54 mV; VDBA1 alone (make vdba1_mismatch, schematic): -2.93 to +3.29 mV at tt and -3.41 to +3.93 mV at ff, inside the 3.9 / 4.9 mV the budget gives it (doc/studies.md); by block (make budget, doc/budget.md): at ff on the extractions TIA 0.88 mV, VDBA1's pair 0.74 mV, its mirror 0.65 mV (1 sigma)
    * - R2
      - VDBA1's n input couples vin into out; the filter alone reaches 39 to 43 dB at 20 MHz
      - high
      - Cf across Rf; VDBA3 follower gm of 1 mS or more; vin and out routed apart; every AC row is photocurrent to out
      - attenuation_20mhz at every corner and temperature; filter_atten_20mhz_db printed by the trim bench
-     - in CI: 61.6 dB worst, met at every corner and temperature (the filter alone printed as filter_atten_20mhz_db); see V1, V2
+     - in CI: 53.1 dB worst (ff, -40 C), met at every corner and temperature (the filter alone printed as filter_atten_20mhz_db); 61.6 dB with 8 + 8 pairs, the wider pair's junctions cost 8 to 9 dB (doc/failures.md, filter_core); see V1, V2
    * - R3
      - One-to-eight single devices give a bias-core sigma of 5.1 %, more than the DAC can trim
      - high
@@ -105,31 +105,31 @@ every block extracted, unless the row says otherwise.
      - high
      - the TIA's output pole (V2); no capacitor on VDBA1's tail
      - attenuation_20mhz at every corner, temperature and light level; filter_atten_20mhz_db printed
-     - in CI: 61.6 dB worst (target 56)
+     - in CI: 53.1 dB worst (target 56, missed since the 24 + 24 pair; the row's limit 52 dB is met)
    * - V2
      - The TIA rejected nothing at 20 MHz in the dark: its Rf Cf pole lies above its loop crossover
      - high
      - rppd Ro 10 kOhm and cap_cmim Co 3.1 pF after the op-amp, about 5 MHz with VDBA1's input
      - attenuation_20mhz; tia_phase_margin with Ro and Co in place
-     - in CI: 61.6 dB; phase margin 73.9 deg worst (ff)
+     - in CI: 53.1 dB; phase margin 73.9 deg worst (ff)
    * - V3
      - Under the 20 MHz square VDBA1's input carried about +/-100 mV and out's mean moved 3.3 mV
      - medium
      - V2 cuts the swing at VDBA1
      - project row modulation_shift (1.0 mV) in the channel bench
-     - in CI on the four extractions: 0.20 / 0.31 / 0.16 mV (tt / ss / ff); see W2
+     - in CI on the four extractions: 0.19 / 0.29 / 0.15 mV (tt / ss / ff); see W2
    * - V4
      - Plain .op failed at every corner: the VDBAs' npn13G2 p-n clamps cycled VBIC's junction limiting
      - high
      - clamps removed; nmos diode clamps from vin, w1 and w2 to out; AC benches take Newton from a settle transient (gmin or source stepping where Newton cycles, never the transient fallback), checked within 2 mV; project row settle
      - op_err_mv printed by every AC bench; settle
-     - in CI: every operating point within 2 mV of its settled nets; settle 12.7 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient
+     - in CI: every operating point within 2 mV of its settled nets; settle 12.3 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient
    * - V5
      - Benches gated only on the bias window; the THD bench ran at code 7 and 108.7 mV peak
      - high
      - every bench fits its own transimpedance and checks its settled levels within 30 mV, drift and recovery; thd runs its own code search, sets 100 mV from its fit and checks its mean and fundamental
      - a copy with VDBA2's tail cut (scratch, not a CI fault) withheld every figure of channel, vce, idd, startup, offset and dc; thd at every corner
-     - stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -47.6 dBc worst (ss)
+     - stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -46.6 dBc worst (ss)
    * - V6
      - VDBA mirror in triode at tt; XMPF's n-well on z; isolbox junctions
      - medium
@@ -141,19 +141,19 @@ every block extracted, unless the row says otherwise.
      - medium
      - DAC 0.692 I0 plus 0.044 I0 units (0.692 to 1.352)
      - cutoff_trimmed; trim_yield
-     - in CI: codes 14, 8, 3; trim_yield: ss codes 11 to 15 over 20 samples, none untrimmable
+     - in CI: codes 7, 13, 3 (tt, ss, ff); trim_yield (commit 8050e3e, 8 + 8 pairs): ss codes 11 to 15 over 20 samples, none untrimmable
    * - V8
      - The transient trim bench took 16 to 18 minutes and timed out on a loaded machine
      - high
      - .ac and .noise from the solvable operating point
      - whole sign-off time
-     - .ci/run 16.9 minutes on 8 idle cores with every block extracted (README); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
+     - .ci/run @MINUTES@ minutes on 8 idle cores with every block extracted (README); the DC benches take their states by Newton from seeded, settled nets (benches/dcstate.py); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
    * - R12
      - A tail capacitor on VDBA1 modulates gm at 200 kHz (THD -36 to -38 dBc)
      - high
      - no tail capacitor
      - thd at every corner; attenuation_20mhz
-     - in CI: thd -47.6 dBc worst; attenuation 61.6 dB
+     - in CI: thd -46.6 dBc worst; attenuation 53.1 dB
    * - R13
      - The tail capacitor makes the pair rectify 20 MHz modulation
      - high

@@ -27,7 +27,7 @@ one rppd resistor and not the thermal voltage; a 4-bit current DAC trims the cut
 ```
 
 The TIA's output passes a passive pole (Ro, Co, about 5 MHz) before the filter, so the channel
-rejects the line rate in the TIA as well as in the filter: about 62 dB at 20 MHz in all. The TIA's
+rejects the line rate in the TIA as well as in the filter: 53 to 55 dB at 20 MHz in all. The TIA's
 compensation capacitor feeds the source of the nmos cascodes on its input pair, a node on the
 ground side, so supply ripple does not reach the output stage's gate through it (PSRR 45 dB or
 more), and the pair is degenerated so that the line-rate error at its input is not rectified. The
@@ -48,16 +48,17 @@ in use they carry no current.
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
 the run that made it, the error budget, the in-band large-signal limit, the Verilog-A model, the
-layout and the plots. Its rows come from `.ci/run` on a clean clone of commit a4b182a with an
-empty HOME and nothing beside the clone: every block's Magic extraction, 16.9 minutes on 8 idle
-cores (measured once, not a timed test), SIGNOFF PASS for all five
+layout and the plots. Its rows come from `.ci/run` on a clean clone of commit @RUN@ with an
+empty HOME and nothing beside the clone: every block's Magic extraction, @MINUTES@ minutes on 8 idle
+cores (measured, not a timed test; @HISTORY@), SIGNOFF PASS for all five
 configurations. Every binding row is met at every corner on the four extractions, among them the
-trimmed cutoff (1.967 to 2.072 MHz, limit 1.84 to 2.16), 61.6 dB at 20 MHz (at least 52), the
-offset (-6.92 to +7.39 mV worst, at ff; limit 8), 66.3 uVrms of noise (at most 150), 245 uA of
+trimmed cutoff (1.965 to 2.074 MHz, limit 1.84 to 2.16), 53.1 dB at 20 MHz (at least 52), the
+offset (-3.40 to +3.79 mV worst, at ff; limit 8), 68.2 uVrms of noise (at most 150), 245 uA of
 supply current (at most 400), the TIA's phase margin (73.9 deg worst, at least 55) and the model's
-cutoff within 0.25 % of the transistors' (within 3). The stretch row PSRR is met (45.1 dB worst);
+cutoff within 0.97 % of the transistors' (within 3). The offset's record outside CI, 100 samples at
+ff, gives -4.43 to +4.54 mV (`doc/studies.md`). The stretch row PSRR is met (45.1 dB worst);
 the other two stretch rows (untrimmed cutoff, transimpedance at the resistor corners) are missed
-and reported. modulation_shift is 0.31 mV worst (ss; limit 1.0 mV).
+and reported. modulation_shift is 0.29 mV worst (ss; limit 1.0 mV).
 
 Each drawn block is also signed off alone (`signoff/tia.toml`, `bias.toml`, `dac.toml`,
 `filter_core.toml`: DRC, LVS, one row on the block alone at tt, ss and ff, a planted layout fault).
