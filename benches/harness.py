@@ -339,10 +339,11 @@ def net_name(vector):
 
 
 def solve(env, tag, state, analyses, temp=None, dut=DUT, above=None, supply_ac="", light_ac="", extra=""):
-    """Operating point of one state by plain Newton from its settled nets, then the analyses.
+    """Operating point of one state by Newton from its settled nets (where Newton cycles, gmin and
+    then source stepping, as NEWTON sets; the state records it), then the analyses.
 
-    The transient fallback, gmin and source stepping are switched off and also searched for in the
-    log, because .ac and .noise each solve their own operating point."""
+    The transient fallback is switched off and also searched for in the log, because .ac and .noise
+    each solve their own operating point."""
     if not state.settled:
         raise BenchError(f"{state!r} has not been settled")
     trim = trim_levels(state.code, "{vdd}")
