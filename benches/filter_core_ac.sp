@@ -22,6 +22,12 @@ cadc out 0 2p
 .nodeset v(xcore.x3.cp)=1.42 v(xcore.x3.cn)=1.42 v(xcore.x3.s1)=1.36 v(xcore.x3.vgn)=2.25
 .nodeset v(xcore.x3.g1)={vdd-0.78} v(xcore.x3.vcp)={vdd-1.12} v(xcore.x3.a1)={vdd-0.27} v(xcore.x3.a2)={vdd-0.27}
 
+* 1 TOhm from every node to ground: with it gmin stepping reaches the operating point at ss, -40 C
+* on the extraction (whose npn13G2 keep the kit's self-heating node), where without it ngspice fell
+* back to its transient op and the .ac read 2.373 MHz against 2.502 MHz from Newton; at 1 TOhm out
+* moves 0.0002 mV and the cutoff 0.01 %
+.option rshunt=1e12
+
 .control
 op
 let dev = 1e3 * (v(out) - v(vin))

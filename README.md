@@ -52,7 +52,7 @@ layout and the plots. Its rows come from `.ci/run` on a clean clone of commit f1
 empty HOME and nothing beside the clone: every block's Magic extraction, 17.0 minutes on 8 idle
 cores and 87 CPU-minutes in all (measured, not a timed test; earlier clean-clone runs of the same
 circuits took 12.9 minutes on b713140, whose model bench stopped at ss, and 18.3 minutes on
-19a6ca1, every block check there slower as well), SIGNOFF PASS for all five configurations. Every binding row is met at every corner on the four extractions, among them the
+19a6ca1, every block check there slower as well), SIGNOFF PASS for bias, dac, tia and the channel and SIGNOFF OPEN for filter_core (below). Every binding row is met at every corner on the four extractions, among them the
 trimmed cutoff (1.965 to 2.074 MHz, limit 1.84 to 2.16), 53.1 dB at 20 MHz (at least 52), the
 offset (-3.40 to +3.79 mV worst, at ff; limit 8), 68.2 uVrms of noise (at most 150), 245 uA of
 supply current (at most 400), the TIA's phase margin (73.9 deg worst, at least 55) and the model's
@@ -63,10 +63,12 @@ and reported. modulation_shift is 0.29 mV worst (ss; limit 1.0 mV).
 
 Each drawn block is also signed off alone (`signoff/tia.toml`, `bias.toml`, `dac.toml`,
 `filter_core.toml`: DRC, LVS, one row on the block alone at tt, ss and ff, a planted layout fault).
-`signoff/pending` holds one item, `vdba:isolbox`: Magic extracts no isolbox, so the extracted core
+`signoff/pending` holds two items. `vdba:isolbox`: Magic extracts no isolbox, so the extracted core
 lacks the three followers' isolation junctions. The channel's isolbox bench stands beside it and
 holds the trimmed cutoff and the 20 MHz attenuation with those junctions appended (rows
-cutoff_isolbox and attenuation_isolbox).
+cutoff_isolbox and attenuation_isolbox). `filter_core:spec:core_cutoff`: the drawn core alone with
+ideal tails reads 2.502 MHz at ss against at most 2.46 MHz, a window set on the earlier 8 + 8
+schematic, so `signoff run signoff/filter_core.toml` ends SIGNOFF OPEN, not signed off.
 
 | Block | Drawn by | Size | Area |
 |---|---|---|---|

@@ -129,16 +129,22 @@ Each entry is a failure met while designing, its cause and the fix that went int
 - The same pair triples the capacitance on cp and cn ahead of the cascodes: the stages' excess poles
   moved from 50.0 / 75.5 / 229 MHz to 35.2 / 45.8 / 74.0 MHz (model bench, tt), and the response
   peaks more. Gain error at 1 MHz 0.24 / 0.15 / 0.29 dB (was 0.11 / -0.08 / 0.17, limit 0.5); the
-  core's cutoff on the extraction 2.092 / 2.373 / 1.810 MHz (was 2.027 / 2.419 / 1.756); trimmed
+  core's cutoff on the extraction 2.092 / 2.502 / 1.810 MHz (was 2.027 / 2.419 / 1.756; the 2.373 first read at ss came from the transient fallback, below); trimmed
   cutoff 1.965 to 2.074 MHz over the corners at codes 7 / 13 / 3; the model 0.93 % under the
   transistors at tt (was 0.22 %). No predistortion change: refitted to the new excess poles
   (tolvane.filter.predistort, gm 189 uS) C1 moves +2.4 % (0.7 pF, under one 0.94 pF unit), C2
   +0.9 %, C3 -0.2 %, so the array stays 32:16:8 and the trim takes the cutoff.
-- With the wider pair the core cutoff deck reaches its ss operating point only by ngspice's
-  transient fallback, on the schematic and on the extraction (gmin stepping had converged with
-  8 + 8); out sits 0.23 mV from vin on the extraction. Tail and collector nodesets moved by the
-  pair's 20 mV lower VBE, or dropped, did not bring Newton back. Left so: signoff notes it, and the
-  deck runs its .ac only with out within 20 mV of vin.
+- With the wider pair the core cutoff deck reached its ss operating point only by ngspice's
+  transient fallback on the extraction (gmin stepping had converged with 8 + 8), and the .ac after
+  it read 2.373 MHz. Cause: the extraction's npn13G2 keep the kit's self-heating node; with that
+  node held near its solution (1.7 to 2.0 mK) by nodesets, or with selft=0, gmin stepping converges
+  and the cutoff is 2.502 MHz: the fallback's figure was wrong by 5 %. Fix: 1 TOhm from every node
+  to ground in the deck (.option rshunt=1e12), with which gmin stepping converges at every corner
+  and the cutoff matches the nodeset run within 0.01 % (out moves 0.0002 mV). The correct 2.502 MHz
+  misses the core_cutoff row (at most 2.46 MHz, the 8 + 8 schematic's span widened by 3 %); the
+  schematic core gives 2.399 MHz at ss. The row stands in signoff/pending; no design attempt on it
+  yet. signoff run signoff/filter_core.toml and the deck's --schematic run on commit 7faa20e with
+  the deck edited; the nodeset and selft=0 runs from scratch copies of the ss deck.
 - The three entries above: trim (tt, ss, ff), isolbox (tt) and model (tt) benches on the drawn core
   and signoff run signoff/filter_core.toml, on commit 043ba70; the core alone at 20 MHz from copies
   of its deck on d243e9e and 043ba70; before, the datasheet's run of a4b182a and the model records'
