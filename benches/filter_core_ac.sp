@@ -24,8 +24,9 @@ cadc out 0 2p
 
 * 1 TOhm from every node to ground: with it gmin stepping reaches the operating point at ss, -40 C
 * on the extraction (whose npn13G2 keep the kit's self-heating node), where without it ngspice fell
-* back to its transient op and the .ac read 2.373 MHz against 2.502 MHz from Newton; at 1 TOhm out
-* moves 0.0002 mV and the cutoff 0.01 %
+* back to its transient op and the .ac read 2.373 MHz against 2.502 MHz from Newton; out and the
+* cutoff agree with a run without the shunts started from nodesets at the solution within 0.0003 mV
+* and 0.003 %
 .option rshunt=1e12
 
 .control

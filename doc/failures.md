@@ -140,7 +140,7 @@ Each entry is a failure met while designing, its cause and the fix that went int
   node held near its solution (1.7 to 2.0 mK) by nodesets, or with selft=0, gmin stepping converges
   and the cutoff is 2.502 MHz: the fallback's figure was wrong by 5 %. Fix: 1 TOhm from every node
   to ground in the deck (.option rshunt=1e12), with which gmin stepping converges at every corner
-  and the cutoff matches the nodeset run within 0.01 % (out moves 0.0002 mV). The correct 2.502 MHz
+  and the cutoff matches the nodeset run within 0.003 % (out within 0.0003 mV). The correct 2.502 MHz
   misses the core_cutoff row (at most 2.46 MHz, the 8 + 8 schematic's span widened by 3 %); the
   schematic core gives 2.399 MHz at ss. The row stands in signoff/pending; no design attempt on it
   yet. signoff run signoff/filter_core.toml and the deck's --schematic run on commit 7faa20e with
