@@ -147,7 +147,7 @@ every block extracted, unless the row says otherwise.
      - high
      - .ac and .noise from the solvable operating point
      - whole sign-off time
-     - .ci/run 17.0 (f12cc76) minutes on 8 idle cores with every block extracted (README); the DC benches take their states by Newton from seeded, settled nets (benches/dcstate.py); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
+     - .ci/run 16.4 minutes on 8 idle cores (639e8eb) with every block extracted (README); the DC benches take their states by Newton from seeded, settled nets (benches/dcstate.py); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
    * - R12
      - A tail capacitor on VDBA1 modulates gm at 200 kHz (THD -36 to -38 dBc)
      - high

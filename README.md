@@ -48,11 +48,12 @@ in use they carry no current.
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
 the run that made it, the error budget, the in-band large-signal limit, the Verilog-A model, the
-layout and the plots. Its rows come from `.ci/run` on a clean clone of commit f12cc76 with an
-empty HOME and nothing beside the clone: every block's Magic extraction, 17.0 minutes on 8 idle
-cores and 87 CPU-minutes in all (measured, not a timed test; earlier clean-clone runs of the same
-circuits took 12.9 minutes on b713140, whose model bench stopped at ss, and 18.3 minutes on
-19a6ca1, every block check there slower as well), SIGNOFF PASS for bias, dac, tia and the channel and SIGNOFF OPEN for filter_core (below). Every binding row is met at every corner on the four extractions, among them the
+layout and the plots. Its rows come from `.ci/run` on a clean clone of commit 639e8eb in a folder
+beside the shared specification folder (so the lock is compared) with an empty HOME: every block's
+Magic extraction, 16.4 minutes on 8 idle cores and 91 CPU-minutes in all (measured, not a timed
+test; earlier clean-clone runs of the same circuits took 12.9, 18.3 and 17.0 minutes, so the
+machine's speed varies by that much), SIGNOFF PASS for bias, dac, tia and the channel and SIGNOFF
+OPEN for filter_core (below). Every binding row is met at every corner on the four extractions, among them the
 trimmed cutoff (1.965 to 2.074 MHz, limit 1.84 to 2.16), 53.1 dB at 20 MHz (at least 52), the
 offset (-3.40 to +3.79 mV worst, at ff; limit 8), 68.2 uVrms of noise (at most 150), 245 uA of
 supply current (at most 400), the TIA's phase margin (73.9 deg worst, at least 55) and the model's
