@@ -30,6 +30,10 @@ cadc out 0 2p
 .option rshunt=1e12
 
 .control
+* only an operating point from Newton, gmin or source stepping is taken: ngspice's last resort, a
+* transient, is cut to 1 ps so it cannot settle, and out then fails the 20 mV check below (a
+* transient's end state had given .ac figures wrong by up to 30 %, schematic at tt and ss)
+optran 1 1 1 1e-12 1e-12 0
 op
 let dev = 1e3 * (v(out) - v(vin))
 echo "out_dev_mv = $&dev"

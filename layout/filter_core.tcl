@@ -182,7 +182,9 @@ foreach net {vdd vss p n z w itail ibuf} {
 }
 
 # cap_array: dummy ring around 8 x 7 units in common centroid
-# (row r is row 8 - r reversed); one metal5 bottom plate on vss; over
+# (row r is row 8 - r reversed), C1's 33rd unit in the ring at the
+# middle row's left end (centroid 0.14 pitch left); one metal5
+# bottom plate on vss; over
 # every row a topmetal2 line a net, down to topmetal1 spines beside it
 load cap_array -silent
 set pitch 27.0
@@ -191,7 +193,7 @@ set rows {
     DABAABACAD
     DBACAABABD
     DACABAABAD
-    DABCAACBAD
+    AABCAACBAD
     DABAABACAD
     DBABAACABD
     DACABAABAD
