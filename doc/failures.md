@@ -133,18 +133,42 @@ Each entry is a failure met while designing, its cause and the fix that went int
   cutoff 1.965 to 2.074 MHz over the corners at codes 7 / 13 / 3; the model 0.93 % under the
   transistors at tt (was 0.22 %). No predistortion change: refitted to the new excess poles
   (tolvane.filter.predistort, gm 189 uS) C1 moves +2.4 % (0.7 pF, under one 0.94 pF unit), C2
-  +0.9 %, C3 -0.2 %, so the array stays 32:16:8 and the trim takes the cutoff.
+  +0.9 %, C3 -0.2 %; the array stayed 32:16:8 then and the trim took the cutoff (C1 took its
+  unit later, below).
 - With the wider pair the core cutoff deck reached its ss operating point only by ngspice's
   transient fallback on the extraction (gmin stepping had converged with 8 + 8), and the .ac after
   it read 2.373 MHz. Cause: the extraction's npn13G2 keep the kit's self-heating node; with that
   node held near its solution (1.7 to 2.0 mK) by nodesets, or with selft=0, gmin stepping converges
   and the cutoff is 2.502 MHz: the fallback's figure was wrong by 5 %. Fix: 1 TOhm from every node
   to ground in the deck (.option rshunt=1e12), with which gmin stepping converges at every corner
-  and the cutoff matches the nodeset run within 0.003 % (out within 0.0003 mV). The correct 2.502 MHz
-  misses the core_cutoff row (at most 2.46 MHz, the 8 + 8 schematic's span widened by 3 %); the
-  schematic core gives 2.399 MHz at ss. The row stands in signoff/pending; no design attempt on it
-  yet. signoff run signoff/filter_core.toml and the deck's --schematic run on commit 7faa20e with
-  the deck edited; the nodeset and selft=0 runs from scratch copies of the ss deck.
+  and the cutoff matches the nodeset run within 0.003 % (out within 0.0003 mV). signoff run
+  signoff/filter_core.toml on commit 7faa20e with the deck edited; the nodeset and selft=0 runs
+  from scratch copies of the ss deck.
+- The correct 2.502 MHz missed the core_cutoff row at ss (at most 2.46 MHz, the 8 + 8 schematic's
+  span widened by 3 %), while the schematic core gave 2.399 MHz there. The schematic's figures at
+  tt and ss were themselves transient-fallback figures: its multi-finger sg13_hv devices (ng > 1,
+  the follower's ng = 20 above all) stop Newton, gmin and source stepping at tt and ss, even from
+  nodesets at the solution, and the .ac after the fallback read anywhere from 1.61 to 2.46 MHz at
+  ss as options changed (scratch copies of the deck). Written with each finger as an instance of
+  its own, as the extraction writes them, the schematic converges by Newton and gives 2.090 / 2.492
+  / 1.813 MHz (tt / ss / ff) against the extraction's 2.092 / 2.502 / 1.810: the drawing matches
+  its schematic within 0.4 %, and the row's window had been set on fallback figures. Removing the
+  extraction's wiring capacitance (2.468 MHz at ss), its self-heating node (2.503) or its junction
+  areas (2.470) did not account for a difference, because there was none. Fix, in two parts: the
+  deck cuts ngspice's last-resort transient to 1 ps (optran), so such a point fails the deck's
+  20 mV check and prints no figure (the schematic at tt and ss now prints none); and C1 takes one
+  more unit, 33 : 16 : 8 (below). Scratch runs of the extraction at ss, moving ring dummies onto the
+  z nodes: +1 unit on C1 2.436 MHz, peaking 0.14 dB (0.33 dB before); +2 on C1 2.369 MHz, flat, but
+  1.713 MHz at ff, under the window; +1 on C1 and C2 2.364 MHz; +1 on C3 2.572 MHz, peaking 0.69 dB.
+- C1 at 33 units: the predistortion refit for the 24 + 24 pair (above) asked for C1 +2.4 %, and one
+  unit (+3.1 %) is nearer than none. The 33rd unit is the ring's dummy at the middle row's left
+  end (C1's centroid moves 0.14 pitch, 3.7 um). The core's cutoff on the extraction is 2.036 /
+  2.436 / 1.761 MHz (tt / ss / ff; window 1.72 to 2.46), its peaking 0.12 to 0.14 dB. In the
+  channel the ss code rises from 13 to 14 (of 15), trimmed 2.038 to 2.079 MHz over temperature,
+  gain at 1 MHz -0.08 dB at ss (was +0.15). The trim's headroom at ss is one code less: the 8 + 8
+  design also chose 14 at ss. signoff run signoff/filter_core.toml and signoff sim
+  signoff/tolvane.toml trim --corner ss on commit 277b386; the scratch runs from copies of the
+  deck on the same commit.
 - The three entries above: trim (tt, ss, ff), isolbox (tt) and model (tt) benches on the drawn core
   and signoff run signoff/filter_core.toml, on commit 043ba70; the core alone at 20 MHz from copies
   of its deck on d243e9e and 043ba70; before, the datasheet's run of a4b182a and the model records'
