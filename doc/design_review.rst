@@ -63,7 +63,7 @@ every block extracted, unless the row says otherwise.
      - high
      - nmos diode clamps to out from vin (and from w1, w2 for VCE; see V4) in the filter core
      - npn_vbe_rev (project row, 0.9 V) in the stress bench
-     - in CI: 0.62 V worst (ss)
+     - in CI: 0.55 V worst (ss)
    * - R8
      - Mirror poles at 50 to 100 MHz and the out pole raise the cutoff 2 to 5 %; a low-frequency model misses 3 %
      - medium
@@ -87,7 +87,7 @@ every block extracted, unless the row says otherwise.
      - low
      - overload need only be safe and recover
      - stress bench (safe); recovery after an overload step
-     - safe in CI; recovery after 300 uA in CI (overload_recovery, project row): 2.8 us worst, ss
+     - safe in CI; recovery after 300 uA in CI (overload_recovery, project row): 2.9 us worst, ss
    * - S1
      - The trim bench fixes no photocurrent, but the TIA's output impedance falls with light, so the cutoff and the 20 MHz attenuation move with it
      - high
@@ -117,19 +117,19 @@ every block extracted, unless the row says otherwise.
      - medium
      - V2 cuts the swing at VDBA1
      - project row modulation_shift (1.0 mV) in the channel bench
-     - in CI on the four extractions: 0.19 / 0.29 / 0.15 mV (tt / ss / ff); see W2
+     - in CI on the four extractions: 0.18 / 0.29 / 0.15 mV (tt / ss / ff); see W2
    * - V4
      - Plain .op failed at every corner: the VDBAs' npn13G2 p-n clamps cycled VBIC's junction limiting
      - high
      - clamps removed; nmos diode clamps from vin, w1 and w2 to out; AC benches take Newton from a settle transient (gmin or source stepping where Newton cycles, never the transient fallback), checked within 2 mV; project row settle
      - op_err_mv printed by every AC bench; settle
-     - in CI: every operating point within 2 mV of its settled nets; settle 12.3 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient
+     - in CI: every operating point within 2 mV of its settled nets; settle 12.4 us worst (ss, limit 20). At 105 C with the tt and ss models the npn13G2 model stops Newton for some states (doc/failures.md): trim measures those from a tone transient
    * - V5
      - Benches gated only on the bias window; the THD bench ran at code 7 and 108.7 mV peak
      - high
      - every bench fits its own transimpedance and checks its settled levels within 30 mV, drift and recovery; thd runs its own code search, sets 100 mV from its fit and checks its mean and fundamental
      - a copy with VDBA2's tail cut (scratch, not a CI fault) withheld every figure of channel, vce, idd, startup, offset and dc; thd at every corner
-     - stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -46.6 dBc worst (ss)
+     - stuck-filter run done once (out at 0.03 V, fitted -7.6 to -15.4 kOhm); thd in CI: -46.8 dBc worst (ss)
    * - V6
      - VDBA mirror in triode at tt; XMPF's n-well on z; isolbox junctions
      - medium
@@ -141,25 +141,25 @@ every block extracted, unless the row says otherwise.
      - medium
      - DAC 0.692 I0 plus 0.044 I0 units (0.692 to 1.352)
      - cutoff_trimmed; trim_yield
-     - in CI: codes 7, 13, 3 (tt, ss, ff); trim_yield (commit 8050e3e, 8 + 8 pairs): ss codes 11 to 15 over 20 samples, none untrimmable
+     - in CI: codes 8, 14, 3 (tt, ss, ff); trim_yield (commit 8050e3e, 8 + 8 pairs): ss codes 11 to 15 over 20 samples, none untrimmable
    * - V8
      - The transient trim bench took 16 to 18 minutes and timed out on a loaded machine
      - high
      - .ac and .noise from the solvable operating point
      - whole sign-off time
-     - .ci/run 16.4 minutes on 8 idle cores (639e8eb) with every block extracted (README); the DC benches take their states by Newton from seeded, settled nets (benches/dcstate.py); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
+     - .ci/run 15.8 minutes on 8 idle cores (277b386) with every block extracted (README); the DC benches take their states by Newton from seeded, settled nets (benches/dcstate.py); the bias cell's dummy npn13G2 had made every operating point ten times slower (doc/failures.md, bias)
    * - R12
      - A tail capacitor on VDBA1 modulates gm at 200 kHz (THD -36 to -38 dBc)
      - high
      - no tail capacitor
      - thd at every corner; attenuation_20mhz
-     - in CI: thd -46.6 dBc worst; attenuation 53.1 dB
+     - in CI: thd -46.8 dBc worst; attenuation 53.1 dB
    * - R13
      - The tail capacitor makes the pair rectify 20 MHz modulation
      - high
      - as R12
      - modulation_shift
-     - in CI: 0.31 mV worst (ss); see W2
+     - in CI: 0.29 mV worst (ss); see W2
    * - R14
      - A 2 kOhm Ro with 14.5 pF loads the op-amp's output and costs phase margin
      - medium
@@ -177,25 +177,25 @@ every block extracted, unless the row says otherwise.
      - medium
      - DAC of V7; pole about 5 MHz; nmos clamp from vin to out
      - trim_yield; attenuation at ff; npn_vbe_rev
-     - in CI: ff 61.9 dB; npn_vbe_rev 0.62 V worst; trim_yield recorded
+     - in CI: ff 53.1 dB; npn_vbe_rev 0.55 V worst; trim_yield recorded
    * - W1
      - The isolbox of each VDBA follower is lvs_ignore'd and absent from the extraction (about 113 fF from w to vdd each); nothing said so
      - medium
      - a pending row whose reason starts 'tool:' (vdba:isolbox; Magic extracts no isolbox) and the isolbox bench: the trim search and .ac at tt with the three isolation diodes appended to the extraction, against the plain extraction
      - project rows cutoff_isolbox and attenuation_isolbox (tt)
-     - in CI: 2.037 MHz and 62.9 dB with the diodes; the plain extraction's figures are printed beside them (isolbox.fc_plain_mhz, isolbox.atten_plain_20mhz_db); the item stays open in signoff/pending
+     - in CI: 2.042 MHz and 54.6 dB with the diodes; the plain extraction's figures are printed beside them (isolbox.fc_plain_mhz, isolbox.atten_plain_20mhz_db); the item stays open in signoff/pending
    * - W2
      - modulation_shift 0.97 mV at ss against 1.0 (3 % margin); in-band content near the cutoff reaches VDBA1's +/-V_T range
      - medium
      - runs with one suspect each put the shift at the TIA's input pair, whose tail could not follow the 20 MHz error at fb; pair degenerated by rppd (2.5 kOhm at 10 uA), cascode bias off the tail; VDBA1's base current across Ro and its pair give the rest, the clamps nothing (doc/failures.md); the in-band limit recorded by make large_signal
      - modulation_shift at every corner on the extractions (at most 0.7 mV is the aim); make large_signal
-     - in CI: 0.20 / 0.31 / 0.16 mV (tt / ss / ff); make large_signal on 6ba4d06 (extracted): 1 % compression at 8.5 / 6.7 uA (1 MHz) and 2.9 / 2.3 uA (2 MHz) at tt / ss, the mean within 0.02 mV there (doc/studies.md, datasheet)
+     - in CI: 0.18 / 0.29 / 0.15 mV (tt / ss / ff); make large_signal on 6ba4d06 (extracted): 1 % compression at 8.5 / 6.7 uA (1 MHz) and 2.9 / 2.3 uA (2 MHz) at tt / ss, the mean within 0.02 mV there (doc/studies.md, datasheet)
    * - W3
      - PSRR 35.6 (ss) to 39.4 dB against the 40 dB stretch row
      - low
      - an .ac on vdd with each block's supply apart put it in the TIA (s (Cc + Cm) / gm1 through the pmos cascode's source); Cc now feeds the source of nmos cascodes on the input pair
      - psrr (stretch) at every corner
-     - in CI: 46.8 / 45.1 / 48.5 dB (tt / ss / ff), met
+     - in CI: 46.7 / 44.9 / 48.3 dB (tt / ss / ff), met
    * - W4
      - The review table lived in docs/review.md; the specification names doc/design_review.rst
      - low

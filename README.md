@@ -48,28 +48,26 @@ in use they carry no current.
 
 `doc/datasheet.md` is the datasheet: pins, operating conditions, every row at tt, ss and ff with
 the run that made it, the error budget, the in-band large-signal limit, the Verilog-A model, the
-layout and the plots. Its rows come from `.ci/run` on a clean clone of commit 639e8eb in a folder
+layout and the plots. Its rows come from `.ci/run` on a clean clone of commit 277b386 in a folder
 beside the shared specification folder (so the lock is compared) with an empty HOME: every block's
-Magic extraction, 16.4 minutes on 8 idle cores and 91 CPU-minutes in all (measured, not a timed
-test; earlier clean-clone runs of the same circuits took 12.9, 18.3 and 17.0 minutes, so the
-machine's speed varies by that much), SIGNOFF PASS for bias, dac, tia and the channel and SIGNOFF
-OPEN for filter_core (below). Every binding row is met at every corner on the four extractions, among them the
-trimmed cutoff (1.965 to 2.074 MHz, limit 1.84 to 2.16), 53.1 dB at 20 MHz (at least 52), the
-offset (-3.40 to +3.79 mV worst, at ff; limit 8), 68.2 uVrms of noise (at most 150), 245 uA of
-supply current (at most 400), the TIA's phase margin (73.9 deg worst, at least 55) and the model's
-cutoff within 0.97 % of the transistors' (within 3). The offset's record outside CI, 100 samples at
-ff, gives -4.43 to +4.54 mV (`doc/studies.md`). The stretch row PSRR is met (45.1 dB worst);
-the other two stretch rows (untrimmed cutoff, transimpedance at the resistor corners) are missed
-and reported. modulation_shift is 0.29 mV worst (ss; limit 1.0 mV).
+Magic extraction, 15.8 minutes on 8 idle cores (measured, not a timed test; the CPU time was not
+taken on this run; earlier clean-clone runs took 12.9, 18.3, 17.0 and 16.4 minutes, so the
+machine's speed varies by that much), SIGNOFF PASS for all five configurations. Every binding row
+is met at every corner on the four extractions, among them the trimmed cutoff (1.972 to 2.079 MHz,
+limit 1.84 to 2.16), 53.1 dB at 20 MHz (at least 52), the offset (-3.40 to +3.79 mV worst, at ff;
+limit 8), 67.2 uVrms of noise (at most 150), 245 uA of supply current (at most 400), the TIA's
+phase margin (73.9 deg worst, at least 55) and the model's cutoff within 1.10 % of the
+transistors' (within 3). The offset's record outside CI, 100 samples at ff, gives -4.43 to +4.54 mV
+(`doc/studies.md`). The stretch row PSRR is met (45.0 dB worst); the other two stretch rows
+(untrimmed cutoff, transimpedance at the resistor corners) are missed and reported.
+modulation_shift is 0.29 mV worst (ss; limit 1.0 mV).
 
 Each drawn block is also signed off alone (`signoff/tia.toml`, `bias.toml`, `dac.toml`,
 `filter_core.toml`: DRC, LVS, one row on the block alone at tt, ss and ff, a planted layout fault).
-`signoff/pending` holds two items. `vdba:isolbox`: Magic extracts no isolbox, so the extracted core
+`signoff/pending` holds one item, `vdba:isolbox`: Magic extracts no isolbox, so the extracted core
 lacks the three followers' isolation junctions. The channel's isolbox bench stands beside it and
 holds the trimmed cutoff and the 20 MHz attenuation with those junctions appended (rows
-cutoff_isolbox and attenuation_isolbox). `filter_core:spec:core_cutoff`: the drawn core alone with
-ideal tails reads 2.502 MHz at ss against at most 2.46 MHz, a window set on the earlier 8 + 8
-schematic, so `signoff run signoff/filter_core.toml` ends SIGNOFF OPEN, not signed off.
+cutoff_isolbox and attenuation_isolbox).
 
 | Block | Drawn by | Size | Area |
 |---|---|---|---|
