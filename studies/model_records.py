@@ -41,9 +41,9 @@ SWEEP = "ac dec 100 1k 100meg"
 PLOT_FROM_HZ = 10e3
 GAIN_AT_HZ = 1.0e6
 STOP_HZ = 20e6
-# the transistor trim bench's choice at 27 C on the extractions (clean-clone run of b713140, the
-# 24 + 24 pair), for comparison only
-TRANSISTOR_CODES = {"tt": 7, "ss": 13, "ff": 3}
+# the transistor trim bench's choice at 27 C on the extractions (clean-clone run of 277b386, C1 of
+# 33 units), for comparison only
+TRANSISTOR_CODES = {"tt": 8, "ss": 14, "ff": 3}
 
 # pattern: 40 Mb/s NRZ, so that 1010 is the channel bench's 20 MHz square
 SEED = 20261223

@@ -16,9 +16,10 @@ The two sources:
   netlists on which the sign-off runs every channel row.
 
 The offset runs are of commit 62b41b6 (`make budget_offset`; the schematic runs with a clean tree,
-the extracted ones with edits to three docs uncommitted); the noise and systematic runs of commit
-22b0fe5 (`make budget_split`, the same three docs edited). Both hold VDBA1's input pair at 24 + 24
-unit npn13G2 and every block as drawn.
+the extracted ones with edits to three docs uncommitted), with C1 at 32 units; C1's 33rd unit came
+later and enters no DC state, so the offset was not rerun. The noise and systematic runs are of
+commit 095d450 (`make budget_split`, clean tree), C1 at 33 units. Both hold VDBA1's input pair at
+24 + 24 unit npn13G2 and every block as drawn.
 
 ## Output offset
 
@@ -120,25 +121,27 @@ device's generators; the bench takes the device totals (705 on the schematic, 11
 extraction), groups them by instance path (on the flat extracted core: a device goes to VDBA k when
 one of its nets is VDBA k's, x<k>_*, z<k>, ib_buf<k> or it<k>) and integrates each from 100 Hz to 2
 MHz as the noise bench does (trapezoids in V^2/Hz). At every frequency the root-sum-square of the
-device densities equals the total within 1.2e-14 (the bench withholds its figures beyond 1e-3).
+device densities equals the total within 1e-14 (the bench withholds its figures beyond 1e-3).
 rppd's thermal noise checks at 1.0000 of 4kTR.
 
 | Block | Devices | Extracted rms | Share | Schematic rms | Share |
 |---|---|---|---|---|---|
-| TIA | op-amp, Rf, Ro, Rz, capacitors | 43.54 uV | 40.8 % | 42.77 uV | 42.7 % |
-| VDBA1 | whole instance, follower and its bias mirror included | 31.26 uV | 21.0 % | 30.19 uV | 21.3 % |
-| VDBA2 | same | 28.52 uV | 17.5 % | 26.67 uV | 16.6 % |
-| VDBA3 | same | 16.81 uV | 6.1 % | 15.31 uV | 5.5 % |
-| bias and DAC | bias core, its mirrors, DAC and tail mirrors | 26.04 uV | 14.6 % | 24.40 uV | 13.9 % |
-| rest | the bench's 100 Ohm vref source, supply, clamps, the extracted core's devices on no VDBA's net, photodiode | 1.77 uV | 0.1 % | 1.74 uV | 0.1 % |
-| total | root-sum-square of the above | 68.19 uV | 100 % | 65.46 uV | 100 % |
+| TIA | op-amp, Rf, Ro, Rz, capacitors | 42.64 uV | 40.2 % | 41.94 uV | 42.1 % |
+| VDBA1 | whole instance, follower and its bias mirror included | 31.00 uV | 21.3 % | 29.98 uV | 21.5 % |
+| VDBA2 | same | 28.30 uV | 17.7 % | 26.52 uV | 16.9 % |
+| VDBA3 | same | 16.63 uV | 6.1 % | 15.17 uV | 5.5 % |
+| bias and DAC | bias core, its mirrors, DAC and tail mirrors | 25.66 uV | 14.6 % | 24.09 uV | 13.9 % |
+| rest | the bench's 100 Ohm vref source, supply, clamps, the extracted core's devices on no VDBA's net, photodiode | 1.74 uV | 0.1 % | 1.71 uV | 0.1 % |
+| total | root-sum-square of the above | 67.22 uV | 100 % | 64.61 uV | 100 % |
 
-The extracted total is the sign-off's noise row (68.187 uV, limit 150 uV). Before the TIA's pair
+The extracted total is the sign-off's noise row (67.215 uV, limit 150 uV; 68.19 uV with C1 at 32
+units, commit 22b0fe5). Before the TIA's pair
 was degenerated and cascoded and VDBA1's pair widened (commit 0794976, schematic) the total was
 59.7 uV with the TIA at 36.0 uV and VDBA1 at 29.8 uV; the TIA's rise was not split by device
 against that run.
 
-The largest single devices (schematic names; the extraction splits them into fingers): VDBA1's
+The largest single devices, from the run of 22b0fe5 (C1 at 32 units; not rerun with 33; schematic
+names, the extraction splits them into fingers): VDBA1's
 follower bias diode MB0 (21.5 uV; two fingers of 16.0 uV each on the extraction; through the 1:8
 mirror to MB1 it sets the current of the follower that drives w1, VDBA2's input), VDBA2's MB0 (16.4
 uV), the TIA's loads M4 and M3 (15.6 uV each), the TIA's input pair M1 and M2 (14.4 uV each), the
@@ -148,7 +151,7 @@ and each of Ro's four stripes (8.6 uV, 17.3 uV together).
 ![output noise density](noise_density.png)
 
 `doc/noise_density.png` (made by `make noise_density` with `studies/noise_plot.py` from the
-extracted run) is the total output density from 100 Hz to 3.98 MHz, the last point of the decade
+extracted run of 22b0fe5, C1 at 32 units; not rerun) is the total output density from 100 Hz to 3.98 MHz, the last point of the decade
 sweep that stops short of 4 MHz: 431 nV/rtHz at 100 Hz (flicker), a floor of 31.7 nV/rtHz near 180
 kHz, and a peak of 63.8 nV/rtHz near 1.78 MHz, just under the cutoff.
 
@@ -158,21 +161,19 @@ The channel's cutoff error by source, from the trim bench (`benches/trim.py`: co
 at the corner's process and supply, then the channel's .ac at 0, 75 and 150 uA at the run's
 temperature with the chosen code and with code 7). `make budget_cutoff` runs every part
 (`budget_cutoff_corners`, `budget_cutoff_samples`, then `studies/budget_cutoff.py`, which prints
-the tables below from the runs' logs in `build/budget/cutoff/`). For this record the two parts were
-run one after the other as their own targets, and the summary by hand as `python3
-studies/budget_cutoff.py build/budget/cutoff doc/model_records.md`, its output in
-`build/studies/budget_cutoff.log`; each corner run's log is `build/budget/cutoff/trim_KIND_CORNER.log`
-and the samples' `build/studies/budget_cutoff_samples.log`. The circuits, benches and
-configuration are the same in every run (VDBA1's pair 24 + 24, every block drawn); the commits
-between differ in the Makefile's sample parallelism and in docs.
+the tables below from the runs' logs in `build/budget/cutoff/`). For this record `make
+budget_cutoff` ran once, its summary in `build/studies/budget_cutoff.log`; each corner run's log is
+`build/budget/cutoff/trim_KIND_CORNER.log` and the samples' `build/studies/budget_cutoff_samples.log`.
+The circuits, benches and configuration are the same in every run (VDBA1's pair 24 + 24, C1 at 33
+units, every block drawn); the two commits differ in docs only.
 
 | Run | Command | Commit | Netlists |
 |---|---|---|---|
-| corners, extracted (tt, ss, ff) | `signoff sim signoff/tolvane.toml trim --corner C -j 1 --out build/budget/cutoff/trim_extracted_C` | 62b41b6 (README and datasheet edited) | the four blocks' Magic extractions (as configured) |
-| corners, schematic (tt, ss, ff) | same with `--schematic` | 62b41b6 (same) | schematics of every block (filter_core: the drawn core's schematic) |
-| bias mismatch, 30 samples at tt | `make budget_cutoff_samples` (`studies/budget_cutoff.toml`, block bias) | de44fad (README, datasheet and studies.md edited) | extractions, and schematics; mismatch on in the bias cell alone |
-| all mismatch, 20 samples at tt | same, block all | de44fad (same) | extractions, and schematics; mismatch on in every device |
-| quantisation, model | `make model-records` (`model_records.md`) | 762ef27 | the model with each corner's bench parameters |
+| corners, extracted (tt, ss, ff) | `signoff sim signoff/tolvane.toml trim --corner C -j 1 --out build/budget/cutoff/trim_extracted_C` | 48fef0a (datasheet and response plot edited) | the four blocks' Magic extractions (as configured) |
+| corners, schematic (tt, ss, ff) | same with `--schematic` | 48fef0a (same) | schematics of every block (filter_core: the drawn core's schematic) |
+| bias mismatch, 30 samples at tt | `make budget_cutoff_samples` (`studies/budget_cutoff.toml`, block bias) | 095d450 (clean) | extractions, and schematics; mismatch on in the bias cell alone |
+| all mismatch, 20 samples at tt | same, block all | 095d450 (clean) | extractions, and schematics; mismatch on in every device |
+| quantisation, model | `make model-records` (`model_records.md`) | 095d450 | the model with each corner's bench parameters |
 
 Each corner run covers -40, 27 and 105 C with the code chosen at 27 C. Where ngspice finds no
 operating point at 105 C the bench takes that state's response from photocurrent tones: 2 of the
@@ -183,22 +184,24 @@ are each the farthest from 2.0 MHz of the three light levels.
 
 | Corner | Temperature | Code chosen at 27 C | Untrimmed, code 7 | Untrimmed against 2.0 MHz | Trimmed | Trimmed against 2.0 MHz |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 7 | 2.0225 MHz | +1.13 % | 2.0225 MHz | +1.13 % |
-| tt | 27 C | 7 | 1.9896 MHz | -0.52 % | 1.9896 MHz | -0.52 % |
-| tt | 105 C | 7 | 1.9645 MHz | -1.77 % | 1.9645 MHz | -1.77 % |
-| ss | -40 C | 13 | 1.6431 MHz | -17.84 % | 2.0730 MHz | +3.65 % |
-| ss | 27 C | 13 | 1.6287 MHz | -18.57 % | 2.0516 MHz | +2.58 % |
-| ss | 105 C | 13 | 1.6076 MHz | -19.62 % | 2.0264 MHz | +1.32 % |
-| ff | -40 C | 3 | 2.5190 MHz | +25.95 % | 2.0743 MHz | +3.71 % |
-| ff | 27 C | 3 | 2.5002 MHz | +25.01 % | 2.0593 MHz | +2.97 % |
-| ff | 105 C | 3 | 2.4721 MHz | +23.61 % | 2.0375 MHz | +1.87 % |
+| tt | -40 C | 8 | 1.9455 MHz | -2.72 % | 2.0502 MHz | +2.51 % |
+| tt | 27 C | 8 | 1.9312 MHz | -3.44 % | 2.0332 MHz | +1.66 % |
+| tt | 105 C | 8 | 1.9093 MHz | -4.54 % | 2.0102 MHz | +0.51 % |
+| ss | -40 C | 14 | 1.5970 MHz | -20.15 % | 2.0789 MHz | +3.95 % |
+| ss | 27 C | 14 | 1.5840 MHz | -20.80 % | 2.0569 MHz | +2.84 % |
+| ss | 105 C | 14 | 1.5614 MHz | -21.93 % | 2.0384 MHz | +1.92 % |
+| ff | -40 C | 3 | 2.4485 MHz | +22.42 % | 2.0187 MHz | +0.93 % |
+| ff | 27 C | 3 | 2.4303 MHz | +21.52 % | 1.9947 MHz | -0.27 % |
+| ff | 105 C | 3 | 2.4054 MHz | +20.27 % | 1.9716 MHz | -1.42 % |
 
-The untrimmed cutoff spans -19.6 % (ss, 105 C) to +26.0 % (ff, -40 C) of 2.0 MHz, against -22.1 to
-+23.0 % at commit 53875d0 (VDBA1's pair 8 + 8, the TIA before its pair was degenerated and
-cascoded, only the core drawn): at code 7 and 27 C the cutoff is now 2.7 to 2.9 % higher at every
-corner, and the code moves by one at tt (7 for 8) and at ss (13 for 14). The commits between were
-not split by cause; the pair's share of the move is in the failure log (filter_core). The trim takes it out. Every trimmed figure lies inside the
-cutoff_trimmed limits (1.84 to 2.16 MHz); the worst is +3.71 % (ff, -40 C).
+The untrimmed cutoff spans -21.9 % (ss, 105 C) to +22.4 % (ff, -40 C) of 2.0 MHz, against -19.6 to
++26.0 % with C1 at 32 units (commit 62b41b6) and -22.1 to +23.0 % at commit 53875d0 (VDBA1's pair
+8 + 8, the TIA before its pair was degenerated and cascoded, only the core drawn). C1's 33rd unit
+flattened the response (gain at 1 MHz 0.08 to 0.15 dB over ideal, against 0.14 to 0.29 dB) and
+lowered the cutoff at code 7 by 2.8 to 3.0 %; the code moved by one at tt (8 for 7) and at ss (14
+for 13), where the 8 + 8 pair had chosen them too (failure log, filter_core). The trim takes it
+out. Every trimmed figure lies inside the cutoff_trimmed limits (1.84 to 2.16 MHz); the worst is
++3.95 % (ss, -40 C).
 
 ### Bias core mismatch, die to die
 
@@ -212,18 +215,18 @@ each sample's `fc_untrimmed_mhz` (code 7, 27 C). Sigma is the sample standard de
 
 | Netlists | Mismatch in | Samples | Untrimmed mean | Sigma | 3 sigma, % of the mean | Untrimmed range | Codes chosen | Trimmed range |
 |---|---|---|---|---|---|---|---|---|
-| extracted | bias cell | 30 | 1.9827 MHz | 0.0675 MHz | 10.21 % | 1.8667 to 2.1049 MHz | 6 to 9 | 1.9672 to 2.0593 MHz |
-| extracted | every device | 20 | 2.0110 MHz | 0.0784 MHz | 11.69 % | 1.8595 to 2.1708 MHz | 5 to 9 | 1.9582 to 2.0552 MHz |
-| schematic | bias cell | 30 | 1.9771 MHz | 0.0553 MHz | 8.39 % | 1.8762 to 2.1033 MHz | 6 to 9 | 1.9692 to 2.0550 MHz |
-| schematic | every device | 20 | 1.9826 MHz | 0.0626 MHz | 9.47 % | 1.8882 to 2.1291 MHz | 6 to 8 | 1.9682 to 2.0555 MHz |
+| extracted | bias cell | 30 | 1.9220 MHz | 0.0624 MHz | 9.74 % | 1.8132 to 2.0443 MHz | 7 to 9 | 1.9650 to 2.0606 MHz |
+| extracted | every device | 20 | 1.9491 MHz | 0.0761 MHz | 11.71 % | 1.8046 to 2.1140 MHz | 6 to 10 | 1.9598 to 2.0608 MHz |
+| schematic | bias cell | 30 | 1.9088 MHz | 0.0472 MHz | 7.42 % | 1.8167 to 2.0372 MHz | 7 to 9 | 1.9620 to 2.0588 MHz |
+| schematic | every device | 20 | 1.9133 MHz | 0.0544 MHz | 8.53 % | 1.8291 to 2.0622 MHz | 7 to 9 | 1.9677 to 2.0622 MHz |
 
-The bias cell's 3 sigma is 10.2 % on the extraction and 8.4 % on the schematic, against the
-architecture's 7.8 % for the core's npn13G2 alone ("Tolvane: architecture and budgets", section
-Budgets); a 30-sample sigma has a relative standard error of about 13 %, so the two netlists
-(ratio 1.22) are not told apart here, and the share of the cell's mirrors was not separated. The
+The bias cell's 3 sigma is 9.7 % on the extraction and 7.4 % on the schematic (10.2 and 8.4 % with
+C1 at 32 units, the same seeds), against the architecture's 7.8 % for the core's npn13G2 alone
+("Tolvane: architecture and budgets", section Budgets); a 30-sample sigma has a relative standard
+error of about 13 %, so the two netlists (ratio 1.31) are barely told apart here, and the share of the cell's mirrors was not separated. The
 two netlists draw other numbers (the extraction names and orders its devices otherwise and writes
 each drawn finger as an instance of its own). With every device mismatched the 3 sigma is 11.7 %
-and 9.5 %; a 20-sample sigma has a relative standard error of about 16 %, so the bias cell's share
+and 8.5 %; a 20-sample sigma has a relative standard error of about 16 %, so the bias cell's share
 and the rest's are not separated by these runs. The trim takes the spread out: no sample of any run
 fell outside 1.84 to 2.16 MHz after trim. With the rest's mismatch off the kit's rppd mismatch
 section does not return the nominal resistor (see Systematic offset above); that shifts every
@@ -241,12 +244,14 @@ A die's bias mismatch moves its code: two codes are 0.088 I0, about the bias cor
 
 | Corner | Code at 27 C | Searched codes at 27 C (transistors) | Half step, transistors | Half step, model, same code | Half step, model, worst within two codes |
 |---|---|---|---|---|---|
-| tt | 7 | 6: 1.9052, 7: 1.9905, 8: 2.0718 MHz | 2.14 % | 2.14 % | 2.37 % (5 to 9) |
-| ss | 13 | 11: 1.8964, 12: 1.9600, 13: 2.0243, 14: 2.0879 MHz | 1.59 % | 1.61 % | 1.76 % (11 to 15) |
-| ff | 3 | 2: 1.9399, 3: 2.0483, 4: 2.1563 MHz | 2.65 % | 2.67 % | 3.02 % (1 to 5) |
+| tt | 8 | 7: 1.9322, 8: 2.0142, 9: 2.0944 MHz | 2.04 % | 2.04 % | 2.25 % (6 to 10) |
+| ss | 14 | 12: 1.9033, 13: 1.9647, 14: 2.0258, 15: 2.0864 MHz | 1.51 % | 1.53 % | 1.66 % (12 to 15) |
+| ff | 3 | 2: 1.8887, 3: 1.9947, 4: 2.0985 MHz | 2.66 % | 2.67 % | 3.02 % (1 to 5) |
 
 The model's half steps lie within 0.02 % of the transistors' at the same code. The code search's
-own miss at 27 C and 75 uA was -0.48 % at tt, +1.22 % at ss and +2.42 % at ff.
+own miss at 27 C and 75 uA was +0.71 % at tt, +1.29 % at ss and -0.27 % at ff. At ss the code is
+now one below the top of the range: two codes above it are not there, so the last column there
+takes the codes up to 15.
 
 ### Temperature and light after trim (extracted core)
 
@@ -255,15 +260,15 @@ same at 27 C. Light: at each temperature, the cutoff at 0 and 150 uA against the
 
 | Corner | Code | -40 C | 27 C | 105 C | Temperature, % of 27 C | Light 0 to 150 uA, % of 75 uA |
 |---|---|---|---|---|---|---|
-| tt | 7 | 2.0039 MHz | 1.9905 MHz | 1.9665 MHz | -1.21 to +0.67 % | -0.10 to +0.93 % |
-| ss | 13 | 2.0390 MHz | 2.0243 MHz | 2.0026 MHz | -1.07 to +0.73 % | -0.06 to +1.67 % |
-| ff | 3 | 2.0610 MHz | 2.0483 MHz | 2.0277 MHz | -1.01 to +0.62 % | -0.04 to +0.65 % |
+| tt | 8 | 2.0271 MHz | 2.0142 MHz | 1.9934 MHz | -1.03 to +0.64 % | -0.15 to +1.14 % |
+| ss | 14 | 2.0400 MHz | 2.0258 MHz | 2.0053 MHz | -1.01 to +0.70 % | -0.10 to +1.91 % |
+| ff | 3 | 2.0062 MHz | 1.9947 MHz | 1.9727 MHz | -1.10 to +0.58 % | -0.06 to +0.62 % |
 
-The cutoff falls by 1.6 to 1.9 % from -40 to 105 C at every corner (2.2 to 2.4 % with the 8 + 8
-pair). R_B's temperature coefficients (TC1 +170 ppm/K, TC2 0.4 ppm/K2: R_B about -1.0 % at -40 C
+The cutoff falls by 1.7 % from -40 to 105 C at every corner (1.6 to 1.9 % with C1 at 32 units,
+2.2 to 2.4 % with the 8 + 8 pair). R_B's temperature coefficients (TC1 +170 ppm/K, TC2 0.4 ppm/K2: R_B about -1.0 % at -40 C
 and +1.6 % at 105 C against 27 C) predict about +1.0 and -1.5 % through g_m = k ln(N) / (2 R_B);
 the other terms were not separated. The dark cutoff is the highest at every corner and temperature
-(up to 1.67 % above 75 uA at ss); the light dependence is not among the architecture's budget terms
+(up to 1.91 % above 75 uA at ss); the light dependence is not among the architecture's budget terms
 and was not traced to a device.
 
 ### Extraction (schematic core against extracted core)
@@ -272,23 +277,22 @@ The same runs with `--schematic`. Both netlists choose the same code at every co
 
 | Corner | Temperature | Code 7, 75 uA, extracted / schematic | Schematic less extracted | Trimmed, 75 uA, extracted / schematic | Schematic less extracted | Bench's trimmed figure, schematic less extracted |
 |---|---|---|---|---|---|---|
-| tt | -40 C | 2.0039 / 1.9889 MHz | -0.75 % | 2.0039 / 1.9889 MHz | -0.75 % | -1.67 % |
-| tt | 27 C | 1.9905 / 1.9743 MHz | -0.81 % | 1.9905 / 1.9743 MHz | -0.81 % | -0.84 % |
-| tt | 105 C | 1.9665 / 1.9505 MHz | -0.81 % | 1.9665 / 1.9505 MHz | -0.81 % | -0.90 % |
-| ss | -40 C | 1.6431 / 1.6304 MHz | -0.77 % | 2.0390 / 2.0132 MHz | -1.27 % | -1.24 % |
-| ss | 27 C | 1.6287 / 1.6164 MHz | -0.76 % | 2.0243 / 1.9992 MHz | -1.24 % | -1.21 % |
-| ss | 105 C | 1.6076 / 1.5943 MHz | -0.83 % | 2.0026 / 1.9715 MHz | -1.55 % | -2.71 % |
-| ff | -40 C | 2.4911 / 2.4719 MHz | -0.77 % | 2.0610 / 2.0535 MHz | -0.36 % | -0.31 % |
-| ff | 27 C | 2.4763 / 2.4575 MHz | -0.76 % | 2.0483 / 2.0408 MHz | -0.37 % | -0.32 % |
-| ff | 105 C | 2.4517 / 2.4327 MHz | -0.77 % | 2.0277 / 2.0199 MHz | -0.38 % | -0.35 % |
+| tt | -40 C | 1.9455 / 1.9256 MHz | -1.02 % | 2.0271 / 2.0056 MHz | -1.06 % | -1.02 % |
+| tt | 27 C | 1.9322 / 1.9129 MHz | -1.00 % | 2.0142 / 1.9929 MHz | -1.06 % | -1.01 % |
+| tt | 105 C | 1.9113 / 1.8921 MHz | -1.00 % | 1.9934 / 1.9684 MHz | -1.25 % | -2.30 % |
+| ss | -40 C | 1.5970 / 1.5816 MHz | -0.96 % | 2.0400 / 2.0072 MHz | -1.61 % | -1.61 % |
+| ss | 27 C | 1.5840 / 1.5666 MHz | -1.10 % | 2.0258 / 1.9935 MHz | -1.59 % | -1.57 % |
+| ss | 105 C | 1.5614 / 1.5428 MHz | -1.19 % | 2.0053 / 1.9664 MHz | -1.94 % | -3.53 % |
+| ff | -40 C | 2.4212 / 2.3971 MHz | -1.00 % | 2.0062 / 1.9939 MHz | -0.61 % | -0.56 % |
+| ff | 27 C | 2.4080 / 2.3844 MHz | -0.98 % | 1.9947 / 1.9804 MHz | -0.72 % | -0.73 % |
+| ff | 105 C | 2.3863 / 2.3608 MHz | -1.07 % | 1.9727 / 1.9584 MHz | -0.72 % | -0.75 % |
 
 The schematic now reads below the extraction at every corner (at commit 53875d0 it read mostly
 above it, -0.22 to +0.94 % trimmed); the cause of the change was not traced. The bench's figure
-differs by more where its farthest light level changes: at tt, -40 C (dark on the extraction, 75
-uA on the schematic) and at ss, 105 C (150 uA on the extraction, 75 uA on the schematic, whose
-states there are by tones). On a die the trim acts on the drawn circuit, so the static part of this difference
+differs by more at 105 C, where the schematic's states are partly (tt) or wholly (ss) by tones and
+its farthest light level differs from the extraction's. On a die the trim acts on the drawn circuit, so the static part of this difference
 is trimmed out like a process shift; what stays is its change with code, temperature and light.
-The budget below carries the whole trimmed difference at 75 uA (at most 1.55 %), which is the error
+The budget below carries the whole trimmed difference at 75 uA (at most 1.94 %), which is the error
 of a cutoff predicted on the schematic.
 
 ### Budget
@@ -298,21 +302,21 @@ Spreads as a share of 2.0 MHz (corners), of the mean (mismatch) or of the code's
 
 | Source | Spread | Run | Removed by the trim | After trim |
 |---|---|---|---|---|
-| Process corner (code 7, -40 to 105 C) | -19.62 to +25.95 % | corners, extracted | yes | - |
-| Bias core mismatch, 3 sigma | +/-10.21 % (extracted), +/-8.39 % (schematic) | bias mismatch | yes; it moves the code (quantisation) | - |
-| Quantisation | +/-3.02 % (ff, model, worst within two codes); +/-2.65 % at ff's code on transistors | model sweep; corners, extracted | no | +/-3.02 % |
-| Temperature, code from 27 C | -1.21 to +0.73 % | corners, extracted | no | -1.21 to +0.73 % |
-| Light, 0 to 150 uA | -0.10 to +1.67 % | corners, extracted | no | -0.10 to +1.67 % |
-| Extraction | -1.55 to -0.36 % trimmed, -0.83 to -0.75 % untrimmed | corners, both netlists | static part on a die | +/-1.55 % |
-| Sum after trim, linear | | | | -5.88 to +6.97 % |
-| Sum after trim, root-sum-square | | | | +/-3.97 % |
+| Process corner (code 7, -40 to 105 C) | -21.93 to +22.42 % | corners, extracted | yes | - |
+| Bias core mismatch, 3 sigma | +/-9.74 % (extracted), +/-7.42 % (schematic) | bias mismatch | yes; it moves the code (quantisation) | - |
+| Quantisation | +/-3.02 % (ff, model, worst within two codes); +/-2.66 % at ff's code on transistors | model sweep; corners, extracted | no | +/-3.02 % |
+| Temperature, code from 27 C | -1.10 to +0.70 % | corners, extracted | no | -1.10 to +0.70 % |
+| Light, 0 to 150 uA | -0.15 to +1.91 % | corners, extracted | no | -0.15 to +1.91 % |
+| Extraction | -1.94 to -0.61 % trimmed, -1.19 to -0.96 % untrimmed | corners, both netlists | static part on a die | +/-1.94 % |
+| Sum after trim, linear | | | | -6.21 to +7.57 % |
+| Sum after trim, root-sum-square | | | | +/-4.21 % |
 | cutoff_trimmed limit | | | | +/-8 % |
 
 The linear sum adds the terms' extremes on each side (quantisation and extraction counted both
-ways): -5.88 to +6.97 %, against the limit of +/-8 % (1.84 to 2.16 MHz) and the architecture's
+ways): -6.21 to +7.57 %, against the limit of +/-8 % (1.84 to 2.16 MHz) and the architecture's
 estimate of +/-6.9 % after revision 1; the root-sum-square takes each term's larger magnitude. The
-trimmed cutoffs that the extracted runs measured at the nominal die, -1.77 to +3.71 %, lie inside
-it, and so does every mismatch sample's trimmed cutoff (-2.09 to +2.97 % of 2.0 MHz). Not covered:
+trimmed cutoffs that the extracted runs measured at the nominal die, -1.42 to +3.95 %, lie inside
+it, and so does every mismatch sample's trimmed cutoff (-2.01 to +3.11 % of 2.0 MHz). Not covered:
 mismatch at ss and ff and at other temperatures than 27 C (the samples ran at tt, 27 C only), the
 change of the temperature and light terms with mismatch, supply other than each corner's own, and
 the capacitor array's ratio mismatch and the VDBAs' alpha and beta drift as separate terms (they

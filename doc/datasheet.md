@@ -45,7 +45,7 @@ photocurrent to out the signal passes Zt with the TIA's closed-loop pole pair (a
 Butterworth filter, whose capacitor array is 33 : 16 : 8 units: the ideal 4 : 2 : 1 with one unit
 more on C1, the predistortion's nearest unit for the stages' excess phase. The TIA's poles and the
 stages' excess phase leave the gain at 1 MHz within 0.15 dB of the ideal filter's (row gain_1mhz). The pole figures are the model bench's at tt on the extractions
-(`model_records.md`, run on 762ef27), which gives them at each corner.
+(`model_records.md`, run on 095d450), which gives them at each corner.
 
 Each VDBA's transconductance is I_T / (2 V_T) with I_T = k V_T ln 8 / R_B from the bias core, so
 g_m and the cutoff depend on R_B and the capacitors and not on the thermal voltage. The DAC sets
@@ -182,7 +182,8 @@ MHz with more than a few microamps is compressed. ff was not run.
 ## Error budget
 
 The three budgets below split the output offset, the output noise and the cutoff error among their
-sources, on the circuits as drawn (VDBA1's input pair 24 + 24 npn13G2, every block drawn), each on
+sources, on the circuits as drawn (VDBA1's input pair 24 + 24 npn13G2, every block drawn; the
+offset with C1 at 32 units, which enters no DC state, the noise and cutoff with 33), each on
 the four extractions and on the schematics. Each names its run; `budget.md` holds the method and
 the full tables.
 
@@ -216,50 +217,50 @@ sign-off's 30 samples, within the 30-sample figure's sampling error.
 ### Noise
 
 The channel's .noise at 75 uA, code 7, tt, integrated from 100 Hz to 2 MHz and grouped by block
-from ngspice's per-device contributions (`make budget_split` on commit 22b0fe5):
+from ngspice's per-device contributions (`make budget_split` on commit 095d450):
 
 | Block | Extracted rms | Share of the noise power | Schematic rms | Share |
 |---|---|---|---|---|
-| TIA | 43.5 uV | 40.8 % | 42.8 uV | 42.7 % |
-| VDBA1 | 31.3 uV | 21.0 % | 30.2 uV | 21.3 % |
-| VDBA2 | 28.5 uV | 17.5 % | 26.7 uV | 16.6 % |
-| VDBA3 | 16.8 uV | 6.1 % | 15.3 uV | 5.5 % |
-| bias core and DAC | 26.0 uV | 14.6 % | 24.4 uV | 13.9 % |
-| the rest (vref source, clamps) | 1.8 uV | 0.1 % | 1.7 uV | 0.1 % |
-| total | 68.2 uV | 100 % | 65.5 uV | 100 % |
+| TIA | 42.6 uV | 40.2 % | 41.9 uV | 42.1 % |
+| VDBA1 | 31.0 uV | 21.3 % | 30.0 uV | 21.5 % |
+| VDBA2 | 28.3 uV | 17.7 % | 26.5 uV | 16.9 % |
+| VDBA3 | 16.6 uV | 6.1 % | 15.2 uV | 5.5 % |
+| bias core and DAC | 25.7 uV | 14.6 % | 24.1 uV | 13.9 % |
+| the rest (vref source, clamps) | 1.7 uV | 0.1 % | 1.7 uV | 0.1 % |
+| total | 67.2 uV | 100 % | 64.6 uV | 100 % |
 
 The extracted total is the noise row (limit 150 uV). The largest single sources are VDBA1's
 follower bias diode (21.5 uV), VDBA2's (16.4 uV), each of the TIA's loads (15.6 uV) and each of its
-input pair (14.4 uV; schematic figures).
+input pair (14.4 uV; schematic figures of the run of 22b0fe5, C1 at 32 units).
 
 ![output noise density](noise_density.png)
 
-`noise_density.png` (made by `studies/noise_plot.py` from the extracted run): 431 nV/rtHz at 100
+`noise_density.png` (made by `studies/noise_plot.py` from the extracted run of 22b0fe5, C1 at 32
+units; not rerun): 431 nV/rtHz at 100
 Hz, a floor of 31.7 nV/rtHz near 180 kHz and 63.8 nV/rtHz near 1.78 MHz.
 
 ### Cutoff
 
-The trim bench's cutoffs at the corners on the extractions and on the schematics (commit 62b41b6),
-and the trim bench over mismatch samples at tt with only the bias cell's devices mismatched, on
-both (`make budget_cutoff_samples` on de44fad; same circuits), with the model's code sweep for the
-quantisation (`make model-records` on 762ef27); `budget.md` names each run. Spreads are shares of
+The trim bench's cutoffs at the corners on the extractions and on the schematics (`make
+budget_cutoff`, corners on commit 48fef0a), and the trim bench over mismatch samples at tt with
+only the bias cell's devices mismatched, on both (samples on 095d450; same circuits), with the
+model's code sweep for the quantisation (`make model-records` on 095d450); `budget.md` names each run. Spreads are shares of
 2.0 MHz, of the samples' mean or of the code's cutoff.
 
 | Source | Spread | Run | After trim |
 |---|---|---|---|
-| Process corner, code 7, -40 to 105 C | -19.6 to +26.0 % | extracted | removed |
-| Bias core mismatch, 3 sigma of 30 samples at tt | +/-10.2 % (extracted), +/-8.4 % (schematic) | both netlists | removed (it moves the code) |
+| Process corner, code 7, -40 to 105 C | -21.9 to +22.4 % | extracted | removed |
+| Bias core mismatch, 3 sigma of 30 samples at tt | +/-9.7 % (extracted), +/-7.4 % (schematic) | both netlists | removed (it moves the code) |
 | Trim quantisation, half a step | +/-3.0 % (ff, two codes either side of its code) | model, checked on transistors at 27 C | +/-3.0 % |
-| Temperature, code chosen at 27 C | -1.2 to +0.7 % | extracted | -1.2 to +0.7 % |
-| Photocurrent, 0 to 150 uA | -0.1 to +1.7 % | extracted | -0.1 to +1.7 % |
-| Extraction, schematic against extracted | -1.6 to -0.4 % | both netlists | +/-1.6 % |
-| Sum after trim, linear | | | -5.9 to +7.0 % |
-| Sum after trim, root-sum-square | | | +/-4.0 % |
+| Temperature, code chosen at 27 C | -1.1 to +0.7 % | extracted | -1.1 to +0.7 % |
+| Photocurrent, 0 to 150 uA | -0.2 to +1.9 % | extracted | -0.2 to +1.9 % |
+| Extraction, schematic against extracted | -1.9 to -0.6 % | both netlists | +/-1.9 % |
+| Sum after trim, linear | | | -6.2 to +7.6 % |
+| Sum after trim, root-sum-square | | | +/-4.2 % |
 
 The limit is +/-8 % (1.84 to 2.16 MHz). Over 30 bias-mismatch samples and 20 samples of every
-device's mismatch, on each netlist, every trimmed cutoff lay between 1.958 and 2.060 MHz, and on
-the extractions at the corners between -1.8 % and +3.7 % of 2.0 MHz; the worst is the dark state at
-ff and -40 C. The budget leaves out mismatch at ss and ff, supply other than each corner's own, and
+device's mismatch, on each netlist, every trimmed cutoff lay between 1.960 and 2.062 MHz, and on
+the extractions at the corners between -1.4 % and +4.0 % of 2.0 MHz; the worst is at ss and -40 C. The budget leaves out mismatch at ss and ff, supply other than each corner's own, and
 the capacitor ratio and the VDBAs' alpha and beta drift as separate terms (they are inside the
 corner figures).
 
@@ -295,7 +296,7 @@ shift of the output's mean under large modulation, and no start-up, overload or 
 
 ### Records on the model
 
-`make model-records` (`model_records.md`, commit 762ef27) runs the model bench at each corner and
+`make model-records` (`model_records.md`, commit 095d450) runs the model bench at each corner and
 then, on the model, the cutoff against every trim code, the response from 10 kHz to 100 MHz, the
 output under a 10,000-bit pseudo-random NRZ pattern at 40 Mb/s and steps of photocurrent.
 
@@ -303,12 +304,12 @@ output under a 10,000-bit pseudo-random NRZ pattern at 40 Mb/s and steps of phot
 
 | Corner | Model's code | Cutoff | Codes inside 1.84 to 2.16 MHz | Pattern DC error | Step overshoot | Settling to 0.1 % |
 |---|---|---|---|---|---|---|
-| tt, 27 C | 7 | 1.980 MHz | 6 to 9 | -0.06 mV | 10.4 % | 1.34 us |
-| ss, -40 C | 12 | 1.971 MHz | 11 to 15 | -0.05 mV | 10.0 % | 1.34 us |
-| ff, 105 C | 3 | 2.013 MHz | 2 to 4 | -0.05 mV | 10.7 % | 1.33 us |
+| tt, 27 C | 8 | 2.004 MHz | 6 to 9 | -0.06 mV | 9.1 % | 1.15 us |
+| ss, -40 C | 13 | 1.976 MHz | 11 to 15 | -0.05 mV | 8.7 % | 1.15 us |
+| ff, 105 C | 3 | 1.956 MHz | 2 to 4 | -0.05 mV | 9.3 % | 1.18 us |
 
-The monitor loop sees a step of photocurrent settle to 0.1 % within 1.4 us, with a rise (10 to
-90 %) of about 190 ns and about 10 to 11 % overshoot. The pattern's DC error is the model's offset: the
+The monitor loop sees a step of photocurrent settle to 0.1 % within 1.2 us, with a rise (10 to
+90 %) of about 190 ns and about 9 % overshoot. The pattern's DC error is the model's offset: the
 model's level does not move with the modulation; the transistors' modulation_shift row (0.29 mV
 worst) holds that effect.
 

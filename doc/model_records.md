@@ -16,25 +16,26 @@ ADC load on out, trim pins through 1 kOhm), writes its decks, raw files and tabl
 `build/records/model_records/` and `build/records/model_records.md`, and draws the three plots
 below. It exits non-zero when a bench run withholds its figures or a simulation or measurement
 fails, after writing what it could. The log is `build/studies/model-records.log`. The run took
-2.4 minutes on the 8-core machine while a study ran beside it.
+about 2.5 minutes on the 8-core machine while three designers' runs went on beside it.
 
-Every figure in this document comes from one run of `make model-records` on commit 762ef27 (VDBA1's
-input pair 24 + 24 npn13G2, every block drawn), with no uncommitted changes in tracked files, on the
-model with each corner's bench parameters; the comparison column of the response table was set to
-the present transistor codes afterwards (`studies/model_records.py` rerun on the same bench runs).
+Every figure in this document comes from one run of `make model-records` on commit 095d450 (VDBA1's
+input pair 24 + 24 npn13G2, C1 of 33 units, every block drawn), with no uncommitted changes in
+tracked files, on the model with each corner's bench parameters; the comparison column of the
+response table names the transistor codes of the clean-clone `.ci/run` of 277b386 (same circuits).
 
 ## Bench runs
 
 | Corner | vdd | Temperature | Bench verdict | Cutoff, model against transistors, codes 0 / 7 / 15 |
 |---|---|---|---|---|
-| tt | 3.3 V | 27 C | model_cutoff met, -0.927 % | -0.93 / -0.56 / -0.06 % |
-| ss | 3.0 V | -40 C | model_cutoff met, -0.970 % | -0.97 / -0.61 / -0.13 % |
-| ff | 3.6 V | 105 C | model_cutoff met, -0.955 % | -0.95 / -0.56 / -0.05 % |
+| tt | 3.3 V | 27 C | model_cutoff met, -1.070 % | -1.07 / -0.65 / -0.12 % |
+| ss | 3.0 V | -40 C | model_cutoff met, -1.069 % | -1.07 / -0.65 / -0.14 % |
+| ff | 3.6 V | 105 C | model_cutoff met, -1.102 % | -1.10 / -0.66 / -0.11 % |
 
-The model reads 0.9 % under the transistors at code 0, against 0.25 % with the 8 + 8 pair (commit
-53875d0). The wider pair's capacitance moved the stages' excess poles down (f_ex below: 35.2 /
-45.8 / 74.0 MHz at tt against 50.0 / 75.5 / 229.4 MHz; failure log, filter_core); why the model
-then misses by more was not traced. The row's limit is 3 %. At ss the bench settled its codes from the supply ramp, not from the seed (the settle
+The model reads 1.1 % under the transistors at code 0, against 0.9 % with C1 of 32 units (commit
+762ef27) and 0.25 % with the 8 + 8 pair (commit 53875d0). The wider pair's capacitance moved the
+stages' excess poles down (f_ex below: 35.3 / 46.0 / 75.5 MHz at tt against 50.0 / 75.5 / 229.4 MHz
+with 8 + 8; failure log, filter_core); why the model then misses by more was not traced. The row's
+limit is 3 %. At ss the bench settled its codes from the supply ramp, not from the seed (the settle
 from the seed stopped; failure log, channel).
 
 The parameters (code 7, 75 uA; gm at the DAC ratio 1.000):
@@ -42,20 +43,20 @@ The parameters (code 7, 75 uA; gm at the DAC ratio 1.000):
 | Parameter | Unit | tt | ss | ff |
 |---|---|---|---|---|
 | zt | kOhm | 1.9992 | 2.1771 | 1.8279 |
-| f_cl | MHz | 5.964 | 5.061 | 6.953 |
+| f_cl | MHz | 5.959 | 5.058 | 6.946 |
 | q_cl | | 0.676 | 0.652 | 0.705 |
-| f_out | MHz | 4.737 | 3.970 | 5.723 |
+| f_out | MHz | 4.740 | 3.972 | 5.725 |
 | r_in | Ohm | 0.054 | 0.050 | 0.090 |
 | vos_tia | mV | -0.074 | -0.058 | -0.067 |
 | vos1 | mV | 0.010 | 0.002 | 0.024 |
 | gm1 / 2 / 3 | uS | 189.37 / 189.37 / 189.37 | 173.66 / 173.66 / 173.66 | 207.50 / 207.50 / 207.50 |
 | alpha1 / 2 / 3 | | 0.99789 / 0.99789 / 0.99790 | 0.99791 / 0.99791 / 0.99792 | 0.99828 / 0.99828 / 0.99830 |
 | beta1 / 2 / 3 | | 0.97511 / 0.97511 / 0.97529 | 0.97510 / 0.97510 / 0.97529 | 0.97494 / 0.97494 / 0.97503 |
-| cz1 / 2 / 3 | pF | 30.546 / 15.321 / 7.814 | 33.537 / 16.814 / 8.560 | 27.555 / 13.828 / 7.070 |
-| gz1 / 2 / 3 | nS | 2.915 / 2.915 / 2.948 | 2.528 / 2.529 / 2.566 | 3.470 / 3.470 / 3.488 |
-| f_ex1 / 2 / 3 | MHz | 35.2 / 45.8 / 74.0 | 32.0 / 41.6 / 67.4 | 38.2 / 49.6 / 78.8 |
+| cz1 / 2 / 3 | pF | 31.483 / 15.314 / 7.809 | 34.568 / 16.808 / 8.555 | 28.397 / 13.821 / 7.064 |
+| gz1 / 2 / 3 | nS | 2.914 / 2.915 / 2.948 | 2.528 / 2.529 / 2.566 | 3.470 / 3.470 / 3.488 |
+| f_ex1 / 2 / 3 | MHz | 35.3 / 46.0 / 75.5 | 32.0 / 41.6 / 68.0 | 38.4 / 49.8 / 80.5 |
 | ro1 / 2 / 3 | kOhm | 2.410 / 2.410 / 0.773 | 2.571 / 2.571 / 0.834 | 2.301 / 2.301 / 0.736 |
-| cw1 / 2 / 3 | pF | 0.265 / 0.206 / 0.484 | 0.274 / 0.210 / 0.501 | 0.257 / 0.201 / 0.478 |
+| cw1 / 2 / 3 | pF | 0.261 / 0.205 / 0.474 | 0.269 / 0.209 / 0.490 | 0.253 / 0.199 / 0.469 |
 | vsh1 / 2 / 3 | V | 0.521 / 0.521 / 0.583 | 0.635 / 0.635 / 0.682 | 0.391 / 0.391 / 0.471 |
 | zq1 / 2 / 3 | V | 1.906 / 1.906 / 1.967 | 2.033 / 2.033 / 2.079 | 1.762 / 1.762 / 1.843 |
 
@@ -65,35 +66,35 @@ The model's .ac at 75 uA for each code from 0 to 15, at the corner's own tempera
 ss, 105 C at ff), 1 kHz to 100 MHz at 100 points a decade; the cutoff is the -3 dB point relative
 to 1 kHz. The model's trim choice is the code whose cutoff lies nearest 2.0 MHz. The transistor
 trim bench chooses its code at 27 C at each corner's process and supply; its choices in the
-clean-clone `.ci/run` of commit b713140 (same circuits) were tt 7, ss 13 and ff 3. They are set beside
+clean-clone `.ci/run` of commit 277b386 (same circuits) were tt 8, ss 14 and ff 3. They are set beside
 the model's for comparison only, and at ss and ff the temperatures differ.
 
 | Code | tt (MHz) | ss (MHz) | ff (MHz) |
 |---|---|---|---|
-| 0 | 1.3762 | 1.1410 | 1.6887 |
-| 1 | 1.4634 | 1.2128 | 1.7971 |
-| 2 | 1.5508 | 1.2844 | 1.9057 |
-| 3 | 1.6373 | 1.3554 | **2.0133** |
-| 4 | 1.7236 | 1.4260 | 2.1209 |
-| 5 | 1.8095 | 1.4961 | 2.2282 |
-| 6 | 1.8948 | 1.5658 | 2.3350 |
-| 7 | **1.9795** | 1.6349 | 2.4411 |
-| 8 | 2.0637 | 1.7036 | 2.5465 |
-| 9 | 2.1474 | 1.7715 | 2.6515 |
-| 10 | 2.2303 | 1.8386 | 2.7562 |
-| 11 | 2.3123 | 1.9056 | 2.8592 |
-| 12 | 2.3941 | **1.9711** | 2.9621 |
-| 13 | 2.4744 | 2.0365 | 3.0637 |
-| 14 | 2.5543 | 2.1008 | 3.1652 |
-| 15 | 2.6337 | 2.1643 | 3.2646 |
+| 0 | 1.3360 | 1.1077 | 1.6402 |
+| 1 | 1.4210 | 1.1776 | 1.7458 |
+| 2 | 1.5056 | 1.2468 | 1.8510 |
+| 3 | 1.5899 | 1.3160 | **1.9561** |
+| 4 | 1.6735 | 1.3845 | 2.0605 |
+| 5 | 1.7568 | 1.4526 | 2.1646 |
+| 6 | 1.8396 | 1.5202 | 2.2683 |
+| 7 | 1.9219 | 1.5873 | 2.3715 |
+| 8 | **2.0038** | 1.6537 | 2.4741 |
+| 9 | 2.0849 | 1.7193 | 2.5764 |
+| 10 | 2.1650 | 1.7847 | 2.6774 |
+| 11 | 2.2449 | 1.8491 | 2.7777 |
+| 12 | 2.3235 | 1.9130 | 2.8778 |
+| 13 | 2.4020 | **1.9758** | 2.9762 |
+| 14 | 2.4789 | 2.0385 | 3.0743 |
+| 15 | 2.5554 | 2.0997 | 3.1715 |
 
 | Corner | Model's choice (bold above) | Transistor choice (27 C) | Codes inside 1.84 to 2.16 MHz |
 |---|---|---|---|
-| tt | 7 | 7 | 6 to 9 |
-| ss | 12 | 13 | 11 to 15 |
+| tt | 8 | 8 | 6 to 9 |
+| ss | 13 | 14 | 11 to 15 |
 | ff | 3 | 3 | 2 to 4 |
 
-With the transistors' choice of 13 at ss the model gives 2.0365 MHz at -40 C, inside the band.
+With the transistors' choice of 14 at ss the model gives 2.0385 MHz at -40 C, inside the band.
 
 ![Model cutoff against trim code](model_records_trim.png)
 
@@ -104,15 +105,14 @@ cutoff_trimmed band (1.84 to 2.16 MHz) shaded, each corner's choice boxed.
 
 | Corner | Code | Cutoff | Gain at 1 MHz | Less the ideal (-0.067 dB) | Attenuation at 20 MHz | Group delay at 1 kHz |
 |---|---|---|---|---|---|---|
-| tt | 7 | 1.9795 MHz | +0.061 dB | +0.128 dB | 97.0 dB | 238.9 ns |
-| ss | 12 | 1.9711 MHz | -0.028 dB | +0.039 dB | 101.2 dB | 251.0 ns |
-| ff | 3 | 2.0133 MHz | +0.122 dB | +0.190 dB | 92.5 dB | 225.9 ns |
+| tt | 8 | 2.0038 MHz | -0.077 dB | -0.009 dB | 96.1 dB | 236.8 ns |
+| ss | 13 | 1.9758 MHz | -0.163 dB | -0.096 dB | 100.5 dB | 250.2 ns |
+| ff | 3 | 1.9561 MHz | -0.027 dB | +0.041 dB | 92.7 dB | 231.0 ns |
 
 The gain columns are relative to the gain at 1 kHz. The model carries no feedthrough path: VDBA1's
 n-input capacitance from its common emitter to out, which on the transistors sets the 20 MHz
 floor (53.1 to 55.1 dB over the corners and temperatures on the extractions in the clean-clone run
-of b713140, with the 24 + 24 pair; 61.0 to 61.1 dB with 8 + 8 in the run of fbdee39), is not in
-it. Its 20 MHz figure is that of the filter and the TIA's poles
+of 277b386; 61.0 to 61.1 dB with 8 + 8 in the run of fbdee39), is not in it. Its 20 MHz figure is that of the filter and the TIA's poles
 alone and is not the channel's.
 
 ![Model response](model_records_response.png)
@@ -138,9 +138,9 @@ record.
 
 | Corner | Code | Mean photocurrent | DC error | Worst window | Ripple |
 |---|---|---|---|---|---|
-| tt | 7 | 74.286 uA | -0.062 mV | -0.130 mV | 199.1 mVpp |
-| ss | 12 | 74.286 uA | -0.048 mV | -0.198 mV | 215.2 mVpp |
-| ff | 3 | 74.286 uA | -0.050 mV | -0.189 mV | 184.2 mVpp |
+| tt | 8 | 74.286 uA | -0.065 mV | -0.121 mV | 198.5 mVpp |
+| ss | 13 | 74.286 uA | -0.048 mV | -0.196 mV | 213.7 mVpp |
+| ff | 3 | 74.286 uA | -0.048 mV | -0.153 mV | 180.1 mVpp |
 
 The DC error equals the model's vos_tia + vos1 (-0.064, -0.056 and -0.043 mV) within 0.01 mV: the
 model is linear, and its level does not move with the modulation. The model cannot show the
@@ -159,15 +159,16 @@ stays within 1 % and 0.1 % of the step of the final level.
 
 | Corner | Code | Step | Size | Overshoot | Rise 10-90 % | Settling 1 % | Settling 0.1 % |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 75 -> 100 uA | +49.98 mV | 10.38 % | 189 ns | 874 ns | 1341 ns |
-| tt | 7 | 100 -> 75 uA | -49.98 mV | 10.38 % | 189 ns | 874 ns | 1341 ns |
-| ss | 12 | 75 -> 100 uA | +54.43 mV | 9.97 % | 192 ns | 874 ns | 1343 ns |
-| ss | 12 | 100 -> 75 uA | -54.43 mV | 9.97 % | 192 ns | 874 ns | 1343 ns |
-| ff | 3 | 75 -> 100 uA | +45.70 mV | 10.66 % | 184 ns | 860 ns | 1325 ns |
-| ff | 3 | 100 -> 75 uA | -45.70 mV | 10.66 % | 184 ns | 860 ns | 1325 ns |
+| tt | 8 | 75 -> 100 uA | +49.98 mV | 9.11 % | 187 ns | 838 ns | 1151 ns |
+| tt | 8 | 100 -> 75 uA | -49.98 mV | 9.11 % | 187 ns | 838 ns | 1151 ns |
+| ss | 13 | 75 -> 100 uA | +54.43 mV | 8.70 % | 192 ns | 845 ns | 1154 ns |
+| ss | 13 | 100 -> 75 uA | -54.43 mV | 8.70 % | 192 ns | 845 ns | 1154 ns |
+| ff | 3 | 75 -> 100 uA | +45.70 mV | 9.32 % | 190 ns | 857 ns | 1184 ns |
+| ff | 3 | 100 -> 75 uA | -45.70 mV | 9.32 % | 190 ns | 857 ns | 1184 ns |
 
 The model is linear, so the two steps mirror each other. The overshoot is above the 8.1 % of an
-ideal third-order Butterworth lowpass; the causes were not separated.
+ideal third-order Butterworth lowpass (10.4 to 10.7 % with C1 of 32 units, commit 762ef27); the
+causes were not separated.
 
 ![Model step response](model_records_step.png)
 
@@ -182,7 +183,7 @@ time from the step, both directions, three corners, the 1 % band shaded.
   from the reading, outside the bench's 2 mV window. The bench now holds each checked code for
   three segments and reads the last (commit 3b49459); the run above is after that change, and its
   parameters and figures equal the first run's.
-- Not recorded: the response, pattern and steps at the transistors' choice at ss (code 13; only its
+- Not recorded: the response, pattern and steps at the transistors' choice at ss (code 14; only its
   cutoff is given above), any temperature other than the corner's own, and light levels other than 75 uA
   for the responses (the model's equations hold no light dependence; its parameters were measured
   at 75 uA).
