@@ -141,7 +141,7 @@ every block extracted, unless the row says otherwise.
      - medium
      - DAC 0.692 I0 plus 0.044 I0 units (0.692 to 1.352)
      - cutoff_trimmed; trim_yield
-     - in CI: codes 8, 14, 3 (tt, ss, ff); trim_yield (commit 8050e3e, 8 + 8 pairs): ss codes 11 to 15 over 20 samples, none untrimmable
+     - in CI: codes 8, 14, 3 (tt, ss, ff); trim_yield (commit 5277144): ss codes 11 to 15 over 20 samples, none untrimmable
    * - V8
      - The transient trim bench took 16 to 18 minutes and timed out on a loaded machine
      - high

@@ -52,10 +52,11 @@ g_m and the cutoff depend on R_B and the capacitors and not on the thermal volta
 every tail current to (0.692 + 0.044 x code) of the core's I0, from 0.692 at code 0 to 1.352 at
 code 15 (1.000 at code 7): about 4.4 % of the nominal cutoff a step. The code is chosen per die at
 test as the code whose cutoff lies nearest 2.0 MHz at 27 C; the cutoff then holds over supply and
-temperature. At the process corners the trim bench chose codes 7 (tt), 13 (ss) and 3 (ff) in the
+temperature. At the process corners the trim bench chose codes 8 (tt), 14 (ss) and 3 (ff) in the
 run of the table below; over 20 samples of every device's mismatch at tt on the extractions the
-codes ran from 5 to 9 (`budget.md`, section Cutoff). The trim yield record at every corner
-(`studies.md`: codes 2 to 15) is of commit 8050e3e, before the 24 + 24 pair, and was not rerun.
+codes ran from 6 to 10 (`budget.md`, section Cutoff). The trim yield record at every corner
+(`studies.md`, commit 5277144: codes 2 to 15 over 20 samples a corner, none untrimmable) puts
+every sample's trimmed cutoff between 1.951 and 2.067 MHz.
 
 The supply current is 245 uA in the dark at tt; the photocurrent adds to it, because the TIA's
 output stage sources it from vdd.

@@ -53,21 +53,20 @@ uncertain by about 7 % (one standard error).
 
 The trim bench (code search at 27 C, then the channel's .ac at 0, 75 and 150 uA with the chosen
 code) over 20 fixed-seed mismatch samples at each corner, at 27 C (`studies/trim_yield.toml`, 4
-runs in parallel, 26 minutes), on commit 8050e3e with the filter core's extraction and the other
-blocks' schematics. Every device is mismatched, the bias core's 4 against 32 npn13G2 included (the
-extraction's devices too). The trimmed cutoff is the worst of the three light levels.
+runs in parallel, 22 minutes beside other work on the machine), on commit 5277144 with every
+block's extraction (VDBA1's pair 24 + 24, C1 of 33 units). Every device is mismatched, the bias
+core's 4 against 32 npn13G2 included. The trimmed cutoff is the worst of the three light levels.
 
 | Corner | Codes used | Trimmed cutoff, 20 samples | Untrimmed cutoff | Untrimmable |
 |---|---|---|---|---|
-| tt | 6 to 9 | 1.967 to 2.060 MHz | 1.824 to 2.093 MHz | 0 of 20 |
-| ss | 11 to 15 | 1.969 to 2.051 MHz | 1.494 to 1.699 MHz | 0 of 20 |
-| ff | 2 to 4 | 1.951 to 2.049 MHz | 2.295 to 2.608 MHz | 0 of 20 |
+| tt | 6 to 10 | 1.960 to 2.061 MHz | 1.805 to 2.114 MHz | 0 of 20 |
+| ss | 11 to 15 | 1.954 to 2.057 MHz | 1.477 to 1.714 MHz | 0 of 20 |
+| ff | 2 to 4 | 1.951 to 2.067 MHz | 2.273 to 2.632 MHz | 0 of 20 |
 
-The 20 MHz attenuation over the same samples stayed between 61.1 and 63.7 dB and the gain error at
-1 MHz between -0.11 and +0.24 dB. At ss at least one sample needed code 15, the top of the range. The
-nominal run in the same log misses the stretch row cutoff_untrimmed at ss and ff, as in CI. A first
-run on the schematic core (before the clamps from w1 and w2) gave 1.951 to 2.064 MHz trimmed, none
-untrimmable.
+At ss at least one sample needed code 15, the top of the range, as with the 8 + 8 pair (commit
+8050e3e: codes 11 to 15, 1.969 to 2.051 MHz trimmed, none untrimmable); the run folders of tt and ss
+were emptied by the next corner's run, so how many samples chose 15 was not kept. The nominal runs
+in the same log miss the stretch row cutoff_untrimmed at ss and ff, as in CI.
 
 ## In-band large-signal limit (make large_signal)
 
