@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := tia vdba cap_array bias dac
+CELLS := tia vdba cap_array bias dac logref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
