@@ -169,10 +169,18 @@ if lo_bg gt 0.5e-6 and hi_bg lt 2e-6 and lo_pt gt 0.5e-6 and hi_pt lt 2e-6
   * 2. each output at 0.3 V (dc3, dc4) and at vdd - 0.8 V (dc5, dc6) against its value at 0.8 V,
   * the largest move in per cent over -40 .. 105 C; and the same at 3.0 V (dc7 .. dc12)
   foreach o r os gc pt a1 a2
+    let lo = 1e6 * dc4.i(va_$o)[67]
+    let hi = 1e6 * dc6.i(va_$o)[67]
+    echo "i_ua_lo_m40_$o = $&lo"
+    echo "i_ua_hi_m40_$o = $&hi"
     let lo = 1e6 * dc3.i(va_$o)[0]
     let hi = 1e6 * dc5.i(va_$o)[0]
-    echo "i_ua_lo_$o = $&lo"
-    echo "i_ua_hi_$o = $&hi"
+    echo "i_ua_lo_27_$o = $&lo"
+    echo "i_ua_hi_27_$o = $&hi"
+    let lo = 1e6 * dc3.i(va_$o)[78]
+    let hi = 1e6 * dc5.i(va_$o)[78]
+    echo "i_ua_lo_105_$o = $&lo"
+    echo "i_ua_hi_105_$o = $&hi"
   end
   let hold_pct = 0
   let hold_pct_3v0 = 0

@@ -39,7 +39,7 @@ C {lab_pin.sym} -20 -30 0 1 {name=l13 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -60 0 0 0 {name=l14 sig_type=std_logic lab=vb}
 C {lab_pin.sym} -20 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {q1: 4 units, diode, 0.25 uA each, VCE = VBE 0.55..0.76 V} -400 60 0 0 0.25 0.25 {}
+T {q1: 4 units, diode, 0.25 uA each, VCE = VBE 0.51..0.75 V} -400 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2_1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 220 -30 0 1 {name=l17 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=vb}
@@ -202,15 +202,15 @@ C {lab_pin.sym} 1060 510 0 1 {name=l143 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 1060 480 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {q2: 32 units, N = 8 per unit current; 31 nA each, VCE 0.44..0.71 V} 200 620 0 0 0.25 0.25 {}
 T {4 against 32 and not 1 against 8: the kit draws 10 % area per instance, so dVBE spreads 0.106 V_T / sqrt(units a side);} 200 645 0 0 0.25 0.25 {}
-T {4 + 32 units put the ratio ibg_gc / iptat_gc at about 1.3 % (1 sigma) against 2.9 % for 1 + 8 (30-sample runs)} 200 670 0 0 0.25 0.25 {}
+T {4 + 32 units put ibg_gc / iptat_gc at 1.35 % (1 sigma, 30 samples, logref_ratio bench) against 2.9 % for a 1 + 8 variant} 200 670 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1300 100 0 0 {name=RB1 model=rppd spiceprefix=X body=vss m=1 w=1u l=106.5u b=0}
 C {lab_pin.sym} 1300 70 0 1 {name=l145 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 1300 130 0 1 {name=l146 sig_type=std_logic lab=rb_1}
 C {sg13g2_pr/rppd.sym} 1300 300 0 0 {name=RB2 model=rppd spiceprefix=X body=vss m=1 w=1u l=106.5u b=0}
 C {lab_pin.sym} 1300 270 0 1 {name=l147 sig_type=std_logic lab=rb_1}
 C {lab_pin.sym} 1300 330 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {r_b: 2 stripes 1u/106.5u, 55.4 k; I_PTAT = dVBE / R_b = 0.9995 uA at 27 C tt;} 1360 80 0 0 0.25 0.25 {}
-T {the model's dVBE is NF (1 + TNF dT) V_T ln 8, 1.0195 V_T ln 8 at 27 C} 1360 105 0 0 0.25 0.25 {}
+T {r_b: 2 stripes 1u/106.5u, 54.9 k; I_PTAT = dVBE / R_b = 0.9995 uA at 27 C tt;} 1360 80 0 0 0.25 0.25 {}
+T {the model's dVBE is NF (1 + TNF dT) V_T ln 8: 1.0195 V_T ln 8 at 27 C, 1.0097 at -40 C, 1.0318 at 105 C} 1360 105 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=10u l=2u}
 C {lab_pin.sym} -380 -330 0 1 {name=l149 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -420 -300 0 0 {name=l150 sig_type=std_logic lab=g1}
@@ -280,13 +280,13 @@ C {lab_pin.sym} -1380 -480 0 1 {name=l193 sig_type=std_logic lab=xs}
 C {lab_pin.sym} -1420 -450 0 0 {name=l194 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1380 -420 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1380 -450 0 1 {name=l196 sig_type=std_logic lab=xs}
-T {0.3u/150u pull-down, bulk on xs (no body effect): xs falls to |Vth| while the core is off; 0.2 uA standing, to vss} -1360 -490 0 0 0.25 0.25 {}
+T {0.3u/150u pull-down, bulk on xs (no body effect): xs falls to |Vth| while the core is off; 0.11..0.30 uA standing, to vss} -1360 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1400 -300 0 0 {name=MS model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=0.5u l=10u}
 C {lab_pin.sym} -1380 -330 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1420 -300 0 0 {name=l198 sig_type=std_logic lab=xs}
 C {lab_pin.sym} -1380 -270 0 1 {name=l199 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -1380 -300 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {0.5u/10u injector, 1..4 uA into g1 while xs is low; off (fA) at vdd - xs = 0.06 V: no current into a working core} -1360 -340 0 0 0.25 0.25 {}
+T {0.5u/10u injector: 0.7..1.6 uA into g1 in the ramp, under 10 nA by 6.7..9.5 us; at vdd - xs = 0.06 V it passes 5 fA (2.4 pA at ff, 105 C)} -1360 -340 0 0 0.25 0.25 {}
 T {VBE loop: Q3 at I_PTAT / 4, its base vr held at VBE by the follower M3; R_a carries VBE / R_a, about 0.6 uA} 1800 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -800 0 0 {name=MPq model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=3u l=27u}
 C {lab_pin.sym} 1820 -830 0 1 {name=l201 sig_type=std_logic lab=vdd}
@@ -320,7 +320,7 @@ T {follower into vr; d3 is the loop's one high-impedance node} 2240 -490 0 0 0.2
 C {sg13g2_pr/cap_cmim.sym} 2200 -250 0 0 {name=CC model=cap_cmim spiceprefix=X m=1 w=18u l=18u}
 C {lab_pin.sym} 2200 -280 0 1 {name=l221 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2200 -220 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {0.49 pF on d3: loop crossover about 2 MHz, 83 deg at tt (73..95 deg over corners)} 2240 -270 0 0 0.25 0.25 {}
+T {0.49 pF on d3: loop crossover 1.7..2.8 MHz, phase margin 81..84 deg over corners and -40 / 27 / 105 C} 2240 -270 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -800 0 0 {name=MPv model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=12u l=27u}
 C {lab_pin.sym} 2220 -830 0 1 {name=l223 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 -800 0 0 {name=l224 sig_type=std_logic lab=vgv}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 3500 390 0 1 {name=l304 sig_type=std_logic lab=rv_37}
 C {sg13g2_pr/rppd.sym} 3600 360 0 0 {name=RA38 model=rppd spiceprefix=X body=vss m=1 w=1u l=106.5u b=0}
 C {lab_pin.sym} 3600 330 0 1 {name=l305 sig_type=std_logic lab=rv_37}
 C {lab_pin.sym} 3600 390 0 1 {name=l306 sig_type=std_logic lab=vss}
-T {r_a: 38 stripes 1u/106.5u in series, 1.053 M, 19 x r_b in like stripes} 1800 520 0 0 0.25 0.25 {}
+T {r_a: 38 stripes 1u/106.5u in series, 1.042 M at tt, 19 x r_b in like stripes} 1800 520 0 0 0.25 0.25 {}
 T {PTAT share of I_BG: 0.4025 I_PTAT into vgv} 3900 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -800 0 0 {name=MPx model=sg13_hv_pmos spiceprefix=X ng=1 m=1 w=4.83u l=27u}
 C {lab_pin.sym} 3920 -830 0 1 {name=l307 sig_type=std_logic lab=vdd}
@@ -469,7 +469,7 @@ C {lab_pin.sym} 4220 -480 0 1 {name=l319 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 4180 -450 0 0 {name=l320 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 4220 -420 0 1 {name=l321 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4220 -450 0 1 {name=l322 sig_type=std_logic lab=vss}
-T {4u/80u pair, Vov ~0.45 V (gm/Id 4.7): 0.16 % a device, weighted 0.4 in I_BG} 3940 -490 0 0 0.25 0.25 {}
+T {4u/80u pair, Vov ~0.45 V (gm/Id 4.7): 0.18 % a device, weighted 0.4 in I_BG} 3940 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4200 -300 0 0 {name=MNcc model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=4u l=2u}
 C {lab_pin.sym} 4220 -330 0 1 {name=l323 sig_type=std_logic lab=vgv}
 C {lab_pin.sym} 4180 -300 0 0 {name=l324 sig_type=std_logic lab=g1}
@@ -557,4 +557,4 @@ C {lab_pin.sym} 3920 -1190 0 1 {name=l387 sig_type=std_logic lab=so_a2_2}
 C {lab_pin.sym} 3880 -1160 0 0 {name=l388 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 3920 -1130 0 1 {name=l389 sig_type=std_logic lab=ib_a2}
 C {lab_pin.sym} 3920 -1160 0 1 {name=l390 sig_type=std_logic lab=vdd}
-T {ibg_gc against iptat_gc: units of 324 um2 at gm/Id 4.7 (0.12 % a device); with the references, the core mirror and the share pair the ratio's pmos part is 0.30 % (1 sigma, MOS mismatch alone, 30 samples)} 1800 -1080 0 0 0.25 0.25 {}
+T {ibg_gc against iptat_gc: units of 324 um2 at gm/Id 4.7 (0.12 % a device); with the references, the core mirror and the share pair, a run with the MOS mismatch library alone gave 0.30 % for the ratio (1 sigma, 30 samples)} 1800 -1080 0 0 0.25 0.25 {}
