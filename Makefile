@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LAYER_PROPERTIES := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png blocks-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density offset_record seeds model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal
+.PHONY: all netlists model test pytest signoff channel pending clean layout layout-png blocks-png vdba1_mismatch trim_yield crossings budget budget_offset budget_split noise_density offset_record seeds model-records datasheet budget_cutoff budget_cutoff_corners budget_cutoff_samples large_signal log_blocks
 
 all: netlists
 
@@ -133,6 +133,19 @@ trim_yield: netlists layout | build/studies
 	set -o pipefail; { status=0; for corner in tt ss ff; do \
 	  signoff sim studies/trim_yield.toml trim --corner $$corner --samples 20 --at temp=27 -j 4 || status=1; \
 	done; exit $$status; } 2>&1 | tee build/studies/$@.log
+
+# the log range's schematic blocks alone (studies/rangesel.toml, studies/logref.toml): rangesel's
+# on-resistance, leakage and isolation and logref's currents and start-up at tt, ss and ff over
+# temperature, and logref's ibg_gc / iptat_gc ratio over 30 fixed-seed mismatch samples at tt
+log_blocks: netlists | build/studies
+	set -o pipefail; { status=0; for corner in tt ss ff; do \
+	  signoff sim studies/rangesel.toml rangesel_ron rangesel_leak rangesel_ac --corner $$corner \
+	    --at temp=-40,27,105 -j 2 || status=1; \
+	  signoff sim studies/logref.toml logref_currents --corner $$corner || status=1; \
+	  signoff sim studies/logref.toml logref_startup --corner $$corner --at temp=-40,27,105 -j 2 || status=1; \
+	done; \
+	signoff sim studies/logref.toml logref_ratio --corner tt --samples 30 -j 2 || status=1; \
+	exit $$status; } 2>&1 | tee build/studies/$@.log
 
 CROSSING_BENCHES := vdba1_offset startup tia_loop channel dc vce
 CROSSING_CORNERS := ss_3v6 ff_3v0 ss_bcs ff_wcs

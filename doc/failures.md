@@ -292,6 +292,43 @@ Each entry is a failure met while designing, its cause and the fix that went int
   seeds are made, and says so on stderr; the model bench at ss then gave its figures (op within
   0.13 mV of the settled nets).
 
+## logref
+
+- Newton failed from a partial nodeset and gmin stepping rescued it: the pmos source nodes and the
+  start-up's sense node were not seeded. Fix: a nodeset on every inner net.
+- A temperature sweep from -40 C, and the first operating point at ss (-40 C), needed gmin
+  stepping: the nodesets are 27 C values. Fix: the block deck solves at 27 C first and walks to -40
+  and 105 C in 1 C steps.
+- The deck's working-state check did nothing and left files named after numbers in the run folder:
+  `>` and `<` inside ngspice's `let` redirect output. Fix: `gt` and `lt`.
+- Start-up was slow at ss, -40 C (I_BG 0.34 uA at 30 us, the core starting near 22 us): body effect
+  held the start-up pull-down's drain near 1.5 V and left about 0.5 uA of injection. Fix: the
+  pull-down's bulk on its own source and a 0.5/10 um injector; every current settles by 30 us.
+- V_BG tilted negative after R_a went from 39 to 38 stripes: the PTAT share scales with R_a / R_b.
+  Fix: the PTAT copy's width ratio from 0.38 to 0.4025.
+- I_PTAT x R_b / (V_T ln 8) moves +/-1.09 % over -40 to 105 C at tt and +/-1.15 % at ff, against
+  +/-1 % set for the block (row logref_iptat_flat): the npn13G2 model's emission coefficient rises
+  1.5e-4 per K, and that alone accounts for it (divided by NF(T) the spread is +/-0.03 %, row
+  logref_iptat_nf_flat). The log slope needs I_PTAT to carry NF(T) so that it cancels the same term
+  in Q_L (review row L2), so no attempt was made to flatten it; the row stays missed as set.
+- The ibg_gc / iptat_gc ratio spreads 1.35 % (1 sigma, 30 samples at tt) against about 0.3 % aimed
+  for: the dVBE core's npn13G2 area mismatch (1.37 % alone), not the mirrors (0.30 % alone). With
+  1 against 8 units it was 2.93 %, with 4 against 32 1.35 % and with 8 against 64 1.27 % (scratch
+  variants, 30 samples each). At 3 sigma it moves the log slope about +/-4 % from die to die,
+  which the slope budget ("Tolvane: architecture and budgets", Revision 2, Step B) does not carry.
+- Runs: `signoff sim studies/logref.toml` benches on commits c308645 and c823f39 (branch of the
+  block), at tt, ss and ff; scratch variants in /tmp, not kept.
+
+## rangesel
+
+- Both paths selected b: `if $path = b` in ngspice's control language compared the node voltages
+  v(a) and v(b), not the strings; the deck's rail check caught it. Fix: loop on a number.
+- `echo "ron_$path_max_ohm"` was read as the variable `$path_max_ohm`. Fix: one echo a path.
+- Dynamic gmin stepping at tt, -40 C at two points: an ideal 1 uA source drove y, which Newton's
+  first step holds only by gates that start off. Fix: the current forced as 1 V across 1 MOhm.
+- Runs: `signoff sim studies/rangesel.toml` benches on commit 3dbfa4c at tt, ss and ff, -40, 27 and
+  105 C.
+
 ## filter_core layout
 
 - The pair's p and n shorted in the first LVS: both rows' base leads ran on metal1 down the same

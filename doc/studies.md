@@ -103,3 +103,32 @@ The trim bench at tt, ss and ff on the extracted and on the schematic core, and 
 mismatch samples at tt with the bias cell's mismatch alone (30) and with every device's (20), on
 the schematic netlists and on the extractions: the cutoff error by source, recorded in `budget.md`,
 section Cutoff.
+
+## Log range blocks alone (make log_blocks)
+
+The two finished blocks of the logarithmic receive range on their schematics, each alone:
+`studies/rangesel.toml` and `studies/logref.toml`, at tt, ss and ff and at -40, 27 and 105 C, and
+logref's ibg_gc / iptat_gc ratio over 30 fixed-seed mismatch samples at tt. Run on commit a4ed1a0
+with the Makefile's log_blocks target uncommitted (its only edit); the log is
+`build/studies/log_blocks.log`. The channel does not hold these blocks yet, and the logamp is not
+built.
+
+| Figure | tt | ss | ff | Aim |
+|---|---|---|---|---|
+| rangesel on-resistance, 1.15 to 1.55 V, worst over temperature | 618 Ohm | 1016 Ohm | 447 Ohm | at most 2 kOhm |
+| rangesel on-resistance of a at 1.87 V (overload), worst | 808 Ohm | 1665 Ohm | 520 Ohm | |
+| rangesel leakage into y at 105 C, and its error across 2 kOhm | 12.7 pA, 25 nV | 10.3 pA, 21 nV | 25.0 pA, 50 nV | |
+| rangesel isolation at 20 MHz, y through 2 kOhm, worst | -107.8 dB | -106.3 dB | -109.0 dB | |
+| rangesel capacitance on the selected input / y | 41 / 20 fF | 41 / 20 fF | 42 / 20 fF | |
+| logref I_BG at -40 / 27 / 105 C | 1.018 / 1.010 / 0.993 uA | 0.929 / 0.922 / 0.908 uA | 1.128 / 1.119 / 1.100 uA | 1.0 uA at tt |
+| logref I_PTAT at -40 / 27 / 105 C | 0.776 / 0.999 / 1.255 uA | 0.705 / 0.906 / 1.137 uA | 0.863 / 1.112 / 1.397 uA | 1.0 uA at tt, 27 C |
+| logref V_BG = I_BG x R_a, half its span over temperature | 0.09 % | 0.14 % | 0.10 % | at most 0.3 % at tt |
+| logref I_PTAT x R_b / (V_T ln 8), same | 1.09 %, missed | 0.98 % | 1.15 %, missed | at most 1 % |
+| logref supply current at 27 C | 12.2 uA | 11.1 uA | 13.5 uA | at most 15 uA at tt |
+| logref start-up, each output over its expected value 40 us after a 10 us ramp | 0.995 to 1.034 over the three corners and temperatures | | | 0.9 to 1.1 |
+| logref ibg_gc / iptat_gc over 30 samples at tt, mean and sigma over mean | 1.0103, 1.35 %, missed | | | sigma about 0.3 % |
+
+The I_PTAT row misses because the npn13G2 model's emission coefficient rises 1.5e-4 per K; the log
+slope needs that term in I_PTAT (failure log, logref). The rows that hold a figure at tt alone
+(I_BG and I_PTAT at 1.0 uA) print as missed at ss and ff in the log: `signoff sim` at one corner
+judges every row there. The ratio's sigma is the dVBE core's npn13G2 area mismatch.
