@@ -61,6 +61,9 @@ transistors' (within 3). The offset's record outside CI, 100 samples at ff, give
 (`doc/studies.md`). The stretch row PSRR is met (45.0 dB worst); the other two stretch rows
 (untrimmed cutoff, transimpedance at the resistor corners) are missed and reported.
 modulation_shift is 0.29 mV worst (ss; limit 1.0 mV).
+A later clean-clone `.ci/run` of 8871715 (the same circuits, with the log range's rangesel and logref
+schematic cells, their block studies and documents added) passed in 14.5 minutes, SIGNOFF PASS for
+all five configurations, with one designer's simulations running beside it.
 
 Each drawn block is also signed off alone (`signoff/tia.toml`, `bias.toml`, `dac.toml`,
 `filter_core.toml`: DRC, LVS, one row on the block alone at tt, ss and ff, a planted layout fault).
@@ -113,8 +116,10 @@ block at a time) into `build/layout/` and extracts it; `make layout-png` redraws
 each block in `doc/` and `doc/blocks_layout.png`, the four blocks side by side to one scale, which
 `make blocks-png` redraws alone. `.ci/run` runs `make channel`, then `make test`.
 `make vdba1_mismatch`, `make trim_yield`, `make crossings`, `make budget`, `make budget_cutoff`,
-`make model-records`, `make large_signal` and `make offset_record` are the records outside CI; each
-keeps its log in `build/studies/`.
+`make model-records`, `make large_signal`, `make offset_record` and `make log_blocks` are the records
+outside CI; each keeps its log in `build/studies/`. The logarithmic receive range is being built:
+its rangesel and logref cells exist as schematics, checked alone by `make log_blocks`
+(`doc/studies.md`); the channel does not hold them yet (`signoff/pending`, row log_range).
 
 The benches that need a settled state of the channel start from a seed: `benches/seeds/` holds the
 dark channel at code 7 at each corner, supply and temperature that the sign-off runs, every net
