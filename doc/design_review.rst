@@ -208,3 +208,63 @@ every block extracted, unless the row says otherwise.
      - xschem/channel.sym, its netlist the SPICE level (spice/channel.spice)
      - tests/test_symbol.py: a test schematic placing the symbol netlists with the pins in the .subckt's order and the SPICE level included
      - in CI (pytest)
+   * - L1
+     - The log loop is a double integrator; at 1 mA and -40 C with 2 pF of C_F it keeps about 8 deg of margin
+     - high
+     - C_F sized from the 1 mA, -40 C case (about 40 pF)
+     - log_loop_pm at 10 nA, 1 uA and 1 mA, every corner and temperature, Q_L's collector capacitance in C_in
+     - open: the logamp is not in main and the log_loop bench is not built
+   * - L2
+     - The slope network's residual with the model's NF(T) and unlike resistor corners reaches +3.2 % against +/-3 %
+     - high
+     - the slope set by I_BG / I_PTAT through a current-mode gain cell, I_PTAT from npn13G2 (as revised by M2)
+     - log_slope at every corner and temperature; the planted fault (the gain cell's PTAT input from I_BG) caught by it at -40 and 105 C
+     - open: logref built alone (make log_blocks: its I_PTAT carries NF(T), +/-1.09 % over temperature at tt); log_slope not built
+   * - L3
+     - 48 to 53 Q_L units for 0.6 Ohm leak 0.63 to 0.69 nA at 105 C: 0.28 to 0.31 dB low at 10 nA
+     - medium
+     - about 30 units
+     - log_conformance; the log_law bench prints the 10 nA point at 105 C
+     - open: not built
+   * - L4
+     - At 2 mA A1 saturates and Q_L's VCE reaches 2.4 to 2.9 V
+     - high
+     - an input clamp that diverts current above about 1.1 mA once iin_rx rises 0.2 V over vref
+     - npn_vce with iin_rx stepped to 2 mA at ss and ff
+     - open: not built
+   * - L5
+     - An open iin_rx rails A2 near 0.1 V; toggling range with 300 uA on iin then puts 1.01 V reverse on VDBA1's emitters
+     - high
+     - a floor on A2's output at vref - 0.1 V
+     - npn_vbe_rev with range toggled both ways, iin at 300 uA, iin_rx open and at 2 mA
+     - open: not built
+   * - M1
+     - A dark or open iin_rx lets A1 rail and reverse Q_L's emitter by 1.6 to 2.2 V; recovery to 10 nA takes about 10 ms
+     - high
+     - A1's output bounded from above just over its working level by a kit diode or MOS clamp
+     - npn_vbe_rev with iin_rx open and dark at ss and ff; a record outside CI of the recovery from open to 10 nA at -40 and 105 C
+     - open: not built
+   * - M2
+     - Unlike sheet resistances in the slope network spread R2 / R1 by 5.65 % (1 sigma) die to die
+     - high
+     - every resistor of the slope a like-stripe rppd ratio; the gain from I_BG / I_PTAT
+     - log_slope; a record outside CI of the slope over 30 samples of res_typ_stat; the planted fault
+     - open: logref's R_a and R_b are like rppd stripes (make log_blocks); its ibg_gc / iptat_gc ratio spreads 1.35 % (1 sigma) from npn area mismatch, in signoff/pending
+   * - M3
+     - Zero-bias npn13G2 dummies send every operating point through gmin stepping
+     - medium
+     - no npn13G2 dummies; live units or empty positions
+     - the trim and model benches at ss and ff with the log blocks in the channel converge by Newton with no stepping note
+     - open: logref and rangesel hold no zero-bias npn13G2 (their block decks converge by Newton); not yet in the channel
+   * - M4
+     - The model's log parameters from the logamp alone put its intercept 1.5 to 1.6 dB off at ss and ff
+     - medium
+     - K and the intercept current fitted from logamp and logref together at 1 uA and 10 uA
+     - log_model at every corner (a later step)
+     - open: a later step
+   * - M5
+     - The whole IP's 20 MHz row cannot see top-level coupling
+     - medium
+     - coupling read from the whole extraction; attenuation at least 59.6 dB on it
+     - channel.toml's LVS, coupling and attenuation rows (a later step)
+     - open: a later step
