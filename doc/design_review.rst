@@ -268,3 +268,9 @@ every block extracted, unless the row says otherwise.
      - coupling read from the whole extraction; attenuation at least 59.6 dB on it
      - channel.toml's LVS, coupling and attenuation rows (a later step)
      - open: a later step
+   * - D1
+     - A 0.1 us supply ramp takes VDBA3's npn13G2 pair above the 1.5 V VCE limit at ss; the datasheet named no ramp
+     - medium
+     - the datasheet's supply ramp row
+     - npn_vce (10 us ramp)
+     - in CI: 1.258 V (ss)

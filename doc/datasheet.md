@@ -27,6 +27,7 @@ so no logic testbench, OpenROAD flow or logic fault applies to it.
 | Condition | Range |
 |---|---|
 | Supply vdd | 3.0 to 3.6 V |
+| Supply ramp | from 0 V in 10 us or longer; a faster ramp (such as a supply switched on in 0.1 us) takes VDBA3's npn13G2 pair above the 1.5 V VCE limit at ss |
 | Temperature | -40 to 105 C |
 | Photocurrent, linear | 0 to 150 uA (out 1.20 to 1.50 V at the nominal transimpedance) |
 | Photocurrent, safe and recovering | up to 300 uA |

@@ -252,6 +252,15 @@ Each entry is a failure met while designing, its cause and the fix that went int
   idle cascode. The p-n clamps of the first cut had held out within a diode of each stage's input.
   Fix: nmos diode clamps from w1 and w2 to out (and the one from vin widened to 4/0.45): 1.42 V on
   the schematic, 1.26 V on the extracted core.
+- A supply switched on in 0.1 us took VDBA3's p-side npn13G2 (base w2, emitter on its tail it3) to
+  1.515 V VCE at ss (dark, code 14), above 1.5 V for about 0.2 us some 8 us after the ramp. A 1 us
+  ramp gave 1.421 V and a 10 us ramp 1.254 V. A supply already on with the nodes discharged or
+  charged gave up to 1.516 V, tt 1.40 V. These came from scratch transients of the channel outside
+  the benches, not kept, and which netlists they ran on was not recorded. Cause: while out and w2
+  are below a VBE the pair is off and its tail near 0 V, but the cascode gate is already near
+  1.75 V, so the collector rises before the emitter follows. The stress bench ramps over 10 us only
+  and the datasheet named no ramp. Fix: a supply ramp row in the datasheet's operating conditions.
+  The circuit is unchanged.
 - The trim bench's tone transient at 2 ns steps read the 20 MHz attenuation 0.3 dB high. Fix: 1 ns
   steps (0.02 to 0.09 dB against .ac).
 - The trim bench's .ac attempts that end in gmin or source stepping take about 18 s each. Fix: two
